@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""noise bench: input noise of the trimmed chain with the 10 kohm source.
+
+An estimate from .noise with the chopper held in one phase, folded from every odd
+harmonic of the chop frequency (first order), referred to the input by the demodulated
+gain from a transient at the same code and corner. ngspice has no periodic noise analysis.
+The low-pass filter's own resistor noise is not counted.
+"""
+
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from talmox import bench, chain, measure, spice, trim  # noqa: E402
+
+GROUPS = [
+    ("bridge", ".xtest."),
+    ("modin", ".xmodin."),
+    ("ota1", ".xstage1.xota1."),
+    ("trimbank", ".xstage1.xtrim"),
+    ("stage1_passives", ".xstage1."),
+    ("bias", ".xbias."),
+    ("stage2", ".xstage2."),
+    ("inverter", ".xinverter."),
+    ("demod", ".xdemod."),
+]
+
+
+def group_of(generator):
+    for group, mark in GROUPS:
+        if mark in f".{generator}.":
+            return group
+    return "other"
+
+
+def main():
+    code = chain.trimmed_code(log=lambda line: print(line, file=sys.stderr))
+    gain = chain.transient_gains(code, vdc=1e-3, window=100e-6)["dc"]
+    if gain <= 0:
+        raise measure.MeasurementError(f"demodulated gain {gain:.3g} is not positive")
+    print(f"gain_dc = {gain:.4f}")
+
+    frequencies, density, shares = chain.held_noise(code, "xdut.s2,xdut.s2b")
+    baseband = np.geomspace(100.0, 5e3, 60)
+    folded = measure.fold(frequencies, density ** 2, bench.CHOP, baseband)
+    input_density = measure.band_mean_density(baseband, folded / gain ** 2, 100.0, 5e3)
+    print(f"vn_in_nv = {input_density * 1e9:.2f}")
+
+    grouped = {}
+    for generator, value in shares.items():
+        grouped[group_of(generator)] = grouped.get(group_of(generator), 0.0) + value ** 2
+    for group, power in sorted(grouped.items(), key=lambda item: -item[1]):
+        print(f"share_{group}_nv = {np.sqrt(power) * 1e9:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError, trim.TrimError) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,31 @@
+#!/usr/bin/env python3
+"""supply bench: input-referred output shift between 2.7 V and 3.6 V at the corner's
+process and temperature, nominal devices, trimmed at the tester's condition."""
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from talmox import chain, measure, spice, supply, trim  # noqa: E402
+
+SUPPLIES = (2.7, 3.6)
+
+
+def main():
+    code = chain.trimmed_code(log=lambda line: print(line, file=sys.stderr))
+    results = []
+    for vdd in SUPPLIES:
+        output, gain = chain.stepped_output(code, vdd=vdd, name=f"vdd{vdd}")
+        print(f"output_{str(vdd).replace('.', 'v')}_uv = {output * 1e6:.3f}")
+        print(f"gain_{str(vdd).replace('.', 'v')} = {gain:.4f}")
+        results.append((output, gain))
+    print(f"shift_uv = {supply.shift(*results) * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError, trim.TrimError, ValueError) as error:
+        print(f"supply bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

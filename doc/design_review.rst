@@ -1,0 +1,113 @@
+Design review of the plan
+=========================
+
+The plan was reviewed twice before design work, by readers who had only the specification
+and the plan. They worked concrete cases through it by hand and reported the faults below,
+each with the case that fails. The first table is the first review (D1 to D9), the second
+the later cases (R1 to R4). "Covered by" names the sign-off row, bench or run that shows the
+fix; where that run has not been made yet, the row says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1. A gain of 7.5 at Q = 3 holds only for the equal-component Sallen-Key, which needs
+       about 54 kohm per resistor at the planned capacitors. With 10 kohm on R1 and the other
+       resistors at 50 to 200 kohm, Q = 3 needs K = 6 to 23 and the chain lands at 58 to 73 dB.
+     - serious
+     - Stage 1 is solved first as one network with both bridge legs in it, and G2 follows
+       from its G1.
+     - chain: gain_1k, function_tt, with stage-1 Q and G1 printed, at every corner.
+   * - D2. Noise inside the Sallen-Key loop reaches the output with the positive-feedback
+       boost but without the input network's loss, so ota1 and the in-loop resistors count
+       1/|Hin(f0)| at the input, not K/G1. A resistive K divider alone exceeds 40 nV/rtHz.
+     - serious
+     - Noise budgeted per element through its own transfer, K set by a capacitor divider,
+       40 uA for ota1. The noise row is at risk at fast_hot, and stage 1's search is recorded.
+     - noise at every corner, with each group's share at 210 kHz; idd at tt.
+   * - D3. About 5.5 kohm of R1 and the whole MN return are the bridge's legs, which do not
+       follow rppd. Noise-optimal values put most of R1 off chip, where Q runs away at the
+       low-R corner after trim.
+     - serious
+     - Stage-1 values chosen for G1 within 1.5 dB over the R and C corners after trim.
+       Stage 1 must be stable with a 0 ohm source, and the datasheet states the range.
+     - chain at slow_cold and fast_hot (Q, G1); loops with the bridge; ``make
+       loops-zero-source``.
+   * - D4. MN carries minus half the input as a chopped square wave, so a wideband copy with
+       all its harmonics reaches stage 2 beside the band-pass output.
+     - minor
+     - Counted in the gain plan and carried by the model.
+     - chain gain_dc_db at tt; model gain_err_db (model not built yet).
+   * - D5. A deck with a fixed trim code reads noise and supply shift low at fast_hot,
+       because the demodulated gain falls faster than the held-phase transfer.
+     - serious
+     - noise and supply are command benches that run the trim search for the corner's
+       process and refer to the input by the demodulated gain of the same run.
+     - noise and supply at every corner, printing the code used. The check of the folding
+       estimate against a seeded noise transient has not been run yet.
+   * - D6. Stage 2's gain leg returned to VCM, a high-impedance node, which cost up to 1.6 dB
+       and 17 degrees after the band-pass.
+     - serious
+     - The coupling capacitor returns to VSS, and VCM only sets the inverter's reference.
+     - chain f0_khz and gain_1k_db at every corner.
+   * - D7. hv NMOS switch resistance is highest at 125 C and low supply, 2.4 times its value at
+       the trim condition, which moves f0 by about 1% after trim.
+     - minor
+     - Switches sized at ss, 125 C, 2.7 V, and a line for their drift in the f0 budget.
+     - Crossing runs of stage 1 at ss and ff, 125 C, 2.7 V with the 27 C code (not run yet).
+   * - D8. Later stages were budgeted at 3 nV/rtHz, but with a low G1 they gave 6 to 11. Noise
+       after the band-pass folds from every odd harmonic (1.23/G1).
+     - minor
+     - With G1 near 30 the later stages count under 3 nV/rtHz. The noise bench folds every odd
+       harmonic up to the 15th.
+     - noise, the stage2 and inverter shares.
+   * - D9. A whole-chain transient is about 860 chop periods, and three benches run the trim
+       search, so a whole run is about an hour of CPU.
+     - minor
+     - signoff runs corners and samples in parallel, faults aim at short benches, and
+       transients save only the nodes they measure.
+     - The CI log's wall time.
+
+Later cases
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. The tester procedure did not state its source resistance. The bridge legs are
+       filter elements, so a tester driving the inputs from about 0 ohm trims the centre
+       onto 210 kHz for its own source, and on the bridge the centre lands near 168 kHz.
+     - serious
+     - The procedure drives each input through 5 kohm at VDD/2. The trim search holds this
+       as a stated condition, and the datasheet gives it.
+     - tests/test_trim.py checks the tester deck's source; chain prints the code it used.
+   * - R2. A supply shift printed as a signed difference passes a row that has only a
+       maximum, however negative it is.
+     - serious
+     - shift_uv is the absolute difference between the input-referred outputs at 2.7 V and
+       3.6 V, each divided by the gain at its own supply.
+     - tests/test_supply.py, with the larger value at either supply.
+   * - R3. With K = 5, a 15 MHz ota1 pulls f0 down by about 10%, and its 25% drift over
+       temperature takes 2.5% of the centre budget, so the budget sums to 9%.
+     - serious
+     - ota1 sized for a gain-bandwidth of at least 30 MHz at K = 5, or a lower K, with its
+       noise and phase margin budgets redone together.
+     - chain bp_centre and loops pm_stage1 at every corner.
+   * - R4. The offset deck had no gain measurement. At an untrimmed code the demodulated gain
+       is about 0.42 of its peak, so dividing by 100 reads the offset at half its value.
+     - serious
+     - The offset deck states its code and steps the input by 1 mV after the zero-input
+       window, so each sample's offset is divided by its own gain.
+     - offset at tt, 30 samples (offset_gain printed beside offset_uv).

@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""Run a plain deck of the project at one corner, with the kit's models and every block."""
+
+import argparse
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from talmox import spice  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, help="override the corner's temperature")
+    parser.add_argument("--vdd", type=float, help="override the corner's supply")
+    parser.add_argument("--param", action="append", default=[],
+                        help="NAME=VALUE, a .param placed last so it overrides the deck's own")
+    parser.add_argument("--out", help="run folder (default build/sim/DECK/CORNER)")
+    args = parser.parse_args()
+
+    deck = pathlib.Path(args.deck)
+    lines = deck.read_text().splitlines()
+    title, body = lines[0], "\n".join(lines[1:])
+    out = pathlib.Path(args.out or f"build/sim/{deck.stem}/{args.corner}")
+    out.mkdir(parents=True, exist_ok=True)
+
+    leaves = [spice.ROOT / "spice" / f"{cell}.spice" for cell in spice.leaf_cells()]
+    blocks = "\n".join(f".include {path}" for path in leaves if path.is_file())
+    overrides = []
+    if args.temp is not None:
+        overrides.append(f".temp {args.temp}")
+    if args.vdd is not None:
+        overrides.append(f".param vdd={args.vdd}")
+    if args.param:
+        lines = body.rstrip().splitlines()
+        end = next((i for i in range(len(lines) - 1, -1, -1) if lines[i].strip().lower() == ".end"),
+                   len(lines))
+        body = "\n".join(lines[:end] + [f".param {item}" for item in args.param] + lines[end:])
+    text = "\n".join([title, spice.header(args.corner), *overrides, blocks, body]) + "\n"
+    try:
+        spice.run(text, out, name=deck.stem)
+    except spice.SimulationError as error:
+        print(f"{deck}: {error}", file=sys.stderr)
+        sys.exit(1)
+    print((out / f"{deck.stem}.log").read_text())
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,37 @@
+* ota1: low-noise PMOS-input two-stage Miller OTA of the stage-1 band-pass
+.subckt ota1 PLUS MINUS OUT VBP VDD VSS
+
+* tail, 30 units (gm/ID 13, L 2u)
+XMT TAIL VBP VDD VDD sg13_hv_pmos w=300u l=2u ng=30
+
+* input pair, four instances a side for a common-centroid layout (gm/ID 18, L 1.5u)
+* Bulks sit on the tail to drop the body effect at 2.7 V. PLUS drives the output side
+* because the second stage inverts.
+XM1A X PLUS TAIL TAIL sg13_hv_pmos w=120u l=1.5u ng=12
+XM1B X PLUS TAIL TAIL sg13_hv_pmos w=120u l=1.5u ng=12
+XM1C X PLUS TAIL TAIL sg13_hv_pmos w=120u l=1.5u ng=12
+XM1D X PLUS TAIL TAIL sg13_hv_pmos w=120u l=1.5u ng=12
+XM2A D2 MINUS TAIL TAIL sg13_hv_pmos w=120u l=1.5u ng=12
+XM2B D2 MINUS TAIL TAIL sg13_hv_pmos w=120u l=1.5u ng=12
+XM2C D2 MINUS TAIL TAIL sg13_hv_pmos w=120u l=1.5u ng=12
+XM2D D2 MINUS TAIL TAIL sg13_hv_pmos w=120u l=1.5u ng=12
+
+* mirror load (gm/ID 5, L 8u)
+* The mirror is kept weak and long so that its thermal and 1/f noise add little to the
+* pair's. Its drain sits about 0.5 V above X, which the 8u length tolerates.
+XM3 D2 D2 VSS VSS sg13_hv_nmos w=8u l=8u ng=2
+XM4 X D2 VSS VSS sg13_hv_nmos w=8u l=8u ng=2
+
+* output stage, 10 units of load (gm/ID 18 for M6, L 1u)
+XM6 OUT X VSS VSS sg13_hv_nmos w=36u l=1u ng=4
+XM7 OUT VBP VDD VDD sg13_hv_pmos w=100u l=2u ng=10
+
+* Miller compensation, 1.35 pF with a 15 kohm nulling resistor
+XRZ X Z VSS rppd w=0.5u l=29u b=0 m=1
+XCC Z OUT cap_cmim w=30u l=30u m=1
+
+Cw_TAIL TAIL VSS 5f
+Cw_X X VSS 5f
+Cw_D2 D2 VSS 3f
+Cw_Z Z VSS 1f
+.ends ota1

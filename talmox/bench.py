@@ -1,0 +1,42 @@
+"""Decks around the macro for the command benches and the trim search."""
+
+from talmox import spice
+
+CHOP = 210e3
+FIXTURE = spice.ROOT / "benches" / "fixture.spice"
+
+
+def deck(title, corner, body, temp=None, vdd=None, code=8, vdc=0.0, tstep=-1.0, vac1=0.0, vac2=0.0,
+         f1=1e3, f2=5e3, leg=5e3, hold=0, workdir="."):
+    """A whole deck: the corner's models, every block, the tester fixture and the macro."""
+    lines = [title, spice.header(corner)]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    lines += [
+        spice.netlist(workdir),
+        f".include {FIXTURE}",
+        "VDD VDD 0 {vdd}",
+        "VAC AC 0 dc 0 ac 1",
+        f"XTEST VDD 0 INP INN CLK IREF TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN AC tester code={code} "
+        f"vdc={vdc} tstep={tstep} vac1={vac1} f1={f1} vac2={vac2} f2={f2} leg={leg} hold={hold} fchop={CHOP}",
+        "XDUT VDD 0 INP INN CLK IREF TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN talmox",
+        body,
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def transient(stop, nodes, datafile, step=10e-9, maxstep=50e-9, reltol=1e-3):
+    """Transient that writes the named nodes. Gain runs take reltol 1e-3 (0.04% on the gain,
+    twice as fast); offset and supply-shift runs need 1e-4."""
+    saves = " ".join(f"v({node})" for node in nodes)
+    return f"""\
+.options method=gear reltol={reltol}
+.control
+set num_threads=1
+save {saves}
+tran {step} {stop} 0 {maxstep}
+wrdata {datafile} {saves}
+.endc"""

@@ -1,0 +1,137 @@
+"""Whole-chain runs shared by the command benches: trim, transient gain, held-phase AC."""
+
+import math
+import os
+import pathlib
+
+import numpy as np
+
+from talmox import bench, measure, spice, trim
+
+SETTLE = 200e-6
+
+
+def corner():
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise spice.SimulationError("SIGNOFF_CORNER is not set")
+    return name
+
+
+def folder(name):
+    return pathlib.Path(os.environ.get("SIGNOFF_DIR", f"build/benches/{corner()}")) / name
+
+
+def trimmed_code(log):
+    code, values = trim.search(corner(), folder("trim"), log=log)
+    print(f"trim_code = {code}")
+    print(f"trim_evaluations = {len(values)}")
+    return code
+
+
+def transient_gains(code, vdc, vac1=0.0, vac2=0.0, window=1e-3, vdd=None, name="gain"):
+    """DC gain and tone gains of the whole chain at the corner, from one transient.
+
+    The window holds whole periods of the chop clock and of both tones, so each
+    component is read without the others.
+    """
+    workdir = folder(name)
+    deck = bench.deck(f"chain transient {name}", corner(), code=code, vdc=vdc, vac1=vac1,
+                      vac2=vac2, vdd=vdd, workdir=workdir,
+                      body=bench.transient(SETTLE + window, ["outp", "outn"], "out.dat"))
+    run = spice.run(deck, workdir)
+    times, outp, outn = (np.array(column) for column in zip(*spice.read_wrdata(run / "out.dat", 3)))
+    output = outp - outn
+    periods = round(window * bench.CHOP)
+    result = {"dc": measure.average(times, output, SETTLE, 1 / bench.CHOP, periods) / vdc}
+    for label, amplitude, frequency in (("f1", vac1, 1e3), ("f2", vac2, 5e3)):
+        if amplitude:
+            cycles = round(window * frequency)
+            result[label] = measure.tone(times, output, frequency, SETTLE, cycles)[0] / amplitude
+    return result
+
+
+def stepped_output(code, vdd=None, vdc=1e-3, name="step"):
+    """Output with zero input, then the gain from a step of vdc, in one transient."""
+    periods = 20
+    first = SETTLE
+    step = first + periods / bench.CHOP + 5e-6
+    second = step + SETTLE
+    stop = second + periods / bench.CHOP
+    workdir = folder(name)
+    deck = bench.deck(f"chain step {name}", corner(), code=code, vdc=vdc, tstep=step, vdd=vdd,
+                      workdir=workdir, body=bench.transient(stop, ["outp", "outn"], "out.dat", reltol=1e-4))
+    run = spice.run(deck, workdir)
+    times, outp, outn = (np.array(column) for column in zip(*spice.read_wrdata(run / "out.dat", 3)))
+    output = outp - outn
+    zero = measure.average(times, output, first, 1 / bench.CHOP, periods)
+    stepped = measure.average(times, output, second, 1 / bench.CHOP, periods)
+    return zero, (stepped - zero) / vdc
+
+
+def held_response(code, nodes, start=50e3, stop=1e6, points=400, name="ac"):
+    """AC transfer from the bridge's differential signal with the chopper held in phase 1."""
+    workdir = folder(name)
+    probes = " ".join(f"v({a},{b})" if b else f"v({a})" for a, b in nodes)
+    body = f"""\
+.control
+set num_threads=1
+ac dec {points} {start} {stop}
+wrdata response.dat {probes}
+.endc"""
+    deck = bench.deck(f"chain held ac {name}", corner(), code=code, hold=1, workdir=workdir, body=body)
+    run = spice.run(deck, workdir)
+    rows = spice.read_wrdata(run / "response.dat", len(nodes) + 1, complex_values=True)
+    frequencies = np.array([row[0].real if isinstance(row[0], complex) else row[0] for row in rows])
+    return frequencies, [np.array([row[i + 1] for row in rows]) for i in range(len(nodes))]
+
+
+def decibels(value):
+    """Gain in dB, with a gain of the wrong sign or none at all read as -120 dB."""
+    return 20 * math.log10(value) if value > 1e-6 else -120.0
+
+
+def held_noise(code, output, start=100.0, stop=4e6, points=100, name="noise"):
+    """Output noise density (V/rtHz) with the chopper held in phase 1, and each noise
+    generator's share at the chop frequency, input-referred by the held transfer there."""
+    workdir = folder(name)
+    body = f"""\
+.control
+set num_threads=1
+noise v({output}) vac dec {points} {start} {stop}
+setplot noise1
+wrdata spectrum.dat onoise_spectrum
+noise v({output}) vac lin 1 {bench.CHOP} {bench.CHOP} 1
+setplot noise3
+print all
+.endc"""
+    deck = bench.deck(f"chain held noise {name}", corner(), code=code, hold=1, workdir=workdir, body=body)
+    run = spice.run(deck, workdir)
+    rows = spice.read_wrdata(run / "spectrum.dat", 2)
+    frequencies = np.array([row[0] for row in rows])
+    density = np.array([row[1] for row in rows])
+    shares = generator_shares((run / "run.log").read_text())
+    return frequencies, density, shares
+
+
+def generator_shares(log):
+    """Input-referred density of each noise generator at the single-point noise run."""
+    values = {}
+    for line in log.splitlines():
+        name, separator, value = line.partition(" = ")
+        name = name.strip()
+        if separator and (name.startswith("onoise_") or name.startswith("inoise_")):
+            try:
+                values[name] = float(value)
+            except ValueError as error:
+                raise spice.SimulationError(f"unreadable noise line '{line}'") from error
+    if "onoise_spectrum" not in values or "inoise_spectrum" not in values:
+        raise spice.SimulationError("no single-point noise summary in the log")
+    if values["onoise_spectrum"] <= 0 or values["inoise_spectrum"] <= 0:
+        raise spice.SimulationError("noise summary is not positive")
+    transfer = values["onoise_spectrum"] / values["inoise_spectrum"]
+    generators = [name for name in values
+                  if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = [name for name in generators
+              if not any(name != other and name.startswith(other + "_") for other in generators)]
+    return {name[len("onoise_"):]: values[name] / transfer for name in totals}

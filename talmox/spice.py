@@ -1,0 +1,178 @@
+"""Running ngspice and reading what it prints."""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "talmox.limits.toml"
+CONFIG = ROOT / "signoff" / "talmox.toml"
+PARENTS = ["stage1", "stage2", "inverter", "talmox"]
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+FAILURE_MARKS = (
+    "simulation(s) aborted",
+    "timestep too small",
+    "no such vector",
+    "measure failed",
+    "fatal error",
+    "error on line",
+    "could not find",
+    "unknown subckt",
+    "cannot recover",
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        return {entry["name"]: entry for entry in tomllib.load(handle)["corner"]}
+
+
+def models_dir():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is not set")
+    path = pathlib.Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not path.is_dir():
+        raise SimulationError(f"no ngspice models under {path}")
+    return path
+
+
+def header(corner="tt"):
+    """Model and corner lines: signoff's own header when one is given, else ours."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given and os.environ.get("SIGNOFF_CORNER", corner) == corner:
+        return f".include {given}"
+    entry = corners()[corner]
+    process = entry["process"]
+    res = {"typ": "typ"}.get(entry.get("res", "typ"), entry.get("res", "typ"))
+    cap = entry.get("cap", "typ")
+    hbt = entry.get("hbt", "typ")
+    diode = process if process in ("tt", "ss", "ff") else "tt"
+    models = models_dir() / "models"
+    lines = [
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{res}",
+        f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}",
+        f".lib {models}/cornerDIO.lib dio_{diode}",
+        f".temp {entry['temp']}",
+        f".param vdd={entry['vdd']}",
+    ]
+    return "\n".join(lines)
+
+
+def leaf_cells():
+    with open(CONFIG, "rb") as handle:
+        return tomllib.load(handle)["library"]["cells"]
+
+
+def netlist(workdir):
+    """Include lines for every block: the leaves signoff gives (or ours), then the parents."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        lines = [f".include {given}"]
+    else:
+        pathlib.Path(workdir).mkdir(parents=True, exist_ok=True)
+        cells = pathlib.Path(workdir).resolve() / "cells.spice"
+        cells.write_text("".join((ROOT / "spice" / f"{cell}.spice").read_text() + "\n"
+                                 for cell in leaf_cells()))
+        lines = [f".include {cells}"]
+    lines += [f".include {ROOT / 'spice' / parent}.spice" for parent in PARENTS]
+    return "\n".join(lines)
+
+
+def spiceinit_dir(workdir):
+    given = os.environ.get("SPICE_USERINIT_DIR")
+    if given:
+        return given
+    osdi = models_dir() / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10",
+             f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
+    lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
+    path = pathlib.Path(workdir)
+    (path / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def run(deck, workdir, name="run", timeout=3600):
+    """Run one deck in batch mode; return the folder. Any sign of failure raises."""
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / f"{name}.sp").write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=spiceinit_dir(workdir))
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, env=environment,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{workdir / name}.sp: time-out after {timeout} s") from error
+    log = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(log)
+    check_log(log, f"{workdir / name}.log")
+    if result.returncode != 0:
+        raise SimulationError(f"{workdir / name}.log: ngspice exited {result.returncode}")
+    return workdir
+
+
+def check_log(text, where="ngspice output"):
+    lowered = text.lower()
+    for line in lowered.splitlines():
+        if line.lstrip().startswith("error"):
+            raise SimulationError(f"{where}: '{line.strip()}'")
+    for mark in FAILURE_MARKS:
+        if mark in lowered:
+            raise SimulationError(f"{where}: '{mark}'")
+
+
+def figures(text, names):
+    """The values printed as 'name = number' for each of names; all must be there and finite."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError as error:
+                raise SimulationError(f"unreadable value in '{line.strip()}'") from error
+            if not math.isfinite(value):
+                raise SimulationError(f"value not finite in '{line.strip()}'")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"not printed: {', '.join(missing)}")
+    return found
+
+
+def read_wrdata(path, columns, complex_values=False):
+    """Rows of an ngspice wrdata file: x, then one value a vector (complex for AC data)."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing data file {path}")
+    width = 3 if complex_values else 2
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != width * (columns - 1):
+            raise SimulationError(f"{path}:{number}: {len(fields)} fields, expected {width * (columns - 1)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise SimulationError(f"{path}:{number}: unreadable number") from error
+        if complex_values:
+            rows.append([values[0]] + [complex(values[i + 1], values[i + 2])
+                                       for i in range(0, len(values), 3)])
+        else:
+            rows.append([values[0]] + values[1::2])
+    if not rows:
+        raise SimulationError(f"empty data file {path}")
+    return rows

@@ -1,0 +1,57 @@
+import pytest
+
+from talmox import spice
+
+
+def test_figures_read():
+    text = "noise\ngain_1k_db = 40.1\nf0_khz = 2.1e+02\nother junk\n"
+    assert spice.figures(text, ["gain_1k_db", "f0_khz"]) == {"gain_1k_db": 40.1, "f0_khz": 210.0}
+
+
+@pytest.mark.parametrize("text", [
+    "gain_1k_db = \n",
+    "gain_1k_db = 4O.1\n",
+    "gain_1k_db = nan\n",
+    "gain_1k_db = inf\n",
+    "",
+    "gain_1k_db: 40\n",
+])
+def test_figures_garbled_fail(text):
+    with pytest.raises(spice.SimulationError):
+        spice.figures(text, ["gain_1k_db"])
+
+
+@pytest.mark.parametrize("line", [
+    "Error on line 12 : xdut.x1 ...",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-05",
+    "tran simulation(s) aborted",
+    "Error: no such vector v(outp)",
+    "Error: Can't evaluate \"onoise_spectrum[0]\"",
+])
+def test_log_failures_are_caught(line):
+    with pytest.raises(spice.SimulationError):
+        spice.check_log("Circuit: x\n" + line + "\n")
+
+
+def test_wrdata_read(tmp_path):
+    path = tmp_path / "w.dat"
+    path.write_text(" 0.0 1.0 0.0 2.0\n 1e-6 1.5 1e-6 2.5\n")
+    assert spice.read_wrdata(path, 3) == [[0.0, 1.0, 2.0], [1e-6, 1.5, 2.5]]
+
+
+@pytest.mark.parametrize("content", ["", " 0.0 1.0 0.0\n", " 0.0 x 0.0 2.0\n"])
+def test_wrdata_garbled_fails(tmp_path, content):
+    path = tmp_path / "w.dat"
+    path.write_text(content)
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(path, 3)
+
+
+def test_wrdata_missing_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(tmp_path / "absent.dat", 3)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(KeyError):
+        spice.header("nokit_corner")
