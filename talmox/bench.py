@@ -30,10 +30,11 @@ def deck(title, corner, body, temp=None, vdd=None, code=8, vdc=0.0, tstep=-1.0, 
 
 def transient(stop, nodes, datafile, step=10e-9, maxstep=50e-9, reltol=1e-3):
     """Transient that writes the named nodes. Gain runs take reltol 1e-3 (0.04% on the gain,
-    twice as fast); offset and supply-shift runs need 1e-4."""
+    twice as fast); offset and supply-shift runs need 1e-4. A 1 Tohm shunt on every node
+    (under 4 pA) lets the solver through the clock edges of modin's latch."""
     saves = " ".join(f"v({node})" for node in nodes)
     return f"""\
-.options method=gear reltol={reltol}
+.options method=gear reltol={reltol} rshunt=1e12
 .control
 set num_threads=1
 save {saves}

@@ -5,6 +5,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -14,8 +15,8 @@ PARENTS = ["stage1", "stage2", "inverter", "talmox"]
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FAILURE_MARKS = (
-    "simulation(s) aborted",
     "timestep too small",
+    "simulation(s) aborted",
     "no such vector",
     "measure failed",
     "fatal error",
@@ -104,7 +105,21 @@ def spiceinit_dir(workdir):
 
 
 def run(deck, workdir, name="run", timeout=3600):
-    """Run one deck in batch mode; return the folder. Any sign of failure raises."""
+    """Run one deck in batch mode; return the folder. Any sign of failure raises.
+
+    A transient at reltol 1e-3 that stops on 'timestep too small' is run once more at 1e-4,
+    which the kit's MOS models often need at a clock edge, and the retry is reported."""
+    try:
+        return _run_once(deck, workdir, name, timeout)
+    except SimulationError as error:
+        loose = "reltol=0.001" in deck
+        if not (loose and "timestep too small" in str(error)):
+            raise
+        print(f"{workdir}/{name}: timestep too small at reltol 1e-3, run again at 1e-4", file=sys.stderr)
+        return _run_once(deck.replace("reltol=0.001", "reltol=0.0001"), workdir, name, timeout)
+
+
+def _run_once(deck, workdir, name, timeout):
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / f"{name}.sp").write_text(deck)
@@ -124,12 +139,12 @@ def run(deck, workdir, name="run", timeout=3600):
 
 def check_log(text, where="ngspice output"):
     lowered = text.lower()
-    for line in lowered.splitlines():
-        if line.lstrip().startswith("error"):
-            raise SimulationError(f"{where}: '{line.strip()}'")
     for mark in FAILURE_MARKS:
         if mark in lowered:
             raise SimulationError(f"{where}: '{mark}'")
+    for line in lowered.splitlines():
+        if line.lstrip().startswith("error"):
+            raise SimulationError(f"{where}: '{line.strip()}'")
 
 
 def figures(text, names):

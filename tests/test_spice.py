@@ -55,3 +55,41 @@ def test_wrdata_missing_fails(tmp_path):
 def test_unknown_corner_fails():
     with pytest.raises(KeyError):
         spice.header("nokit_corner")
+
+
+def test_loose_transient_is_run_again_tighter(monkeypatch, tmp_path):
+    decks = []
+
+    def once(deck, workdir, name, timeout):
+        decks.append(deck)
+        if "reltol=0.001" in deck:
+            raise spice.SimulationError("run.log: 'timestep too small'")
+        return workdir
+
+    monkeypatch.setattr(spice, "_run_once", once)
+    spice.run(".options reltol=0.001\n", tmp_path)
+    assert len(decks) == 2 and "reltol=0.0001" in decks[1]
+
+
+@pytest.mark.parametrize("deck, message", [
+    (".options reltol=0.0001\n", "run.log: 'timestep too small'"),
+    (".options reltol=0.001\n", "run.log: 'simulation(s) aborted'"),
+])
+def test_other_failures_are_not_run_again(monkeypatch, tmp_path, deck, message):
+    calls = []
+
+    def once(deck, workdir, name, timeout):
+        calls.append(deck)
+        raise spice.SimulationError(message)
+
+    monkeypatch.setattr(spice, "_run_once", once)
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path)
+    assert len(calls) == 1
+
+
+def test_aborted_transient_names_its_cause():
+    log = ("doAnalyses: TRAN:  Timestep too small; time = 2.4e-06\n"
+           "tran simulation(s) aborted\nError: incomplete or empty netlist\n")
+    with pytest.raises(spice.SimulationError, match="timestep too small"):
+        spice.check_log(log)

@@ -33,6 +33,9 @@ let ph=180/pi*cph(v(out))
 meas ac a0_db find gain at=100
 meas ac gbw_hz when gain=0
 meas ac ph_gbw find ph when gain=0
+meas ac a_1meg find gain at=1e6
+let gbw_1meg_hz=1e6*10^(a_1meg/20)
+echo "gbw_1meg_hz = $&gbw_1meg_hz"
 noise v(out) VIN dec 20 100 10meg
 setplot noise1
 let in=inoise_spectrum

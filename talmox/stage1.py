@@ -1,0 +1,188 @@
+"""Stage 1 as a nodal network of ideal elements, with the bridge legs and a single-pole ota1.
+
+Nodes are referred to the bridge's common mode. The source is the differential input vin,
+applied as plus and minus vin/2 behind each leg. Each element that would go to ground returns
+to MN, and the gain divider is capacitive with a large resistor across its feedback unit.
+"""
+
+import dataclasses
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+CHOP = 210e3
+FOLDING = math.sqrt(math.pi ** 2 / 8)
+
+# node order, then the taps of the divider's DC path
+MP, X, P, M, OUT, MN = range(6)
+SECTIONS = 6
+NODES = 6 + SECTIONS - 1
+
+
+@dataclasses.dataclass
+class Network:
+    r1: float = 12.2e3          # on-chip input resistor
+    r2: float = 109e3           # plus-input return to MN
+    r3: float = 64.6e3          # feedback from the output to X
+    c1: float = 6.9e-12         # shunt, X to MN, untrimmed
+    c2: float = 16.9e-12        # series, X to P, untrimmed
+    k: float = 5.0              # capacitive gain divider
+    cf: float = 4.25e-12        # divider's feedback unit
+    rd: float = 3e6             # DC path across the feedback unit
+    rd_parasitic: float = 92e-15  # rppd's own capacitance to the substrate, each of six sections
+    leg: float = 5e3            # bridge leg, off chip
+    switch: float = 0.25e3      # modulator switch on-resistance
+    cin: float = 0.0            # ota1's input capacitance, P to M
+    gbw: float = 30e6           # ota1 gain-bandwidth, Hz
+    a0: float = 1e5             # ota1 DC gain
+    p2: float = math.inf        # ota1's second pole in its stage-1 load, Hz
+    en: float = 10e-9           # ota1 input noise at the chop frequency, V/rtHz
+    temp: float = 27.0          # Celsius
+    rscale: float = 1.0         # rppd corner
+    cscale: float = 1.0         # cap_cmim corner
+    trim: float = 1.0           # factor on both filter capacitors
+
+    def conductances(self, s):
+        """Two-terminal elements as (node, node or None for a source, admittance array)."""
+        r = self.rscale
+        c = self.cscale
+        cg = (self.k - 1) * self.cf
+        return [
+            (MP, None, np.full_like(s, 1 / (self.leg + self.switch))),
+            (MN, None, np.full_like(s, 1 / (self.leg + self.switch))),
+            (MP, X, np.full_like(s, 1 / (self.r1 * r))),
+            (X, OUT, np.full_like(s, 1 / (self.r3 * r))),
+            (X, MN, s * self.c1 * c * self.trim),
+            (X, P, s * self.c2 * c * self.trim),
+            (P, MN, np.full_like(s, 1 / (self.r2 * r))),
+            (OUT, M, s * self.cf * c),
+            (M, MN, s * cg * c),
+            (P, M, s * self.cin),
+        ] + self.dc_path(s)
+
+    def dc_path(self, s):
+        """The divider's DC resistor as a ladder: its rppd sections are long enough that
+        their capacitance to the substrate matters at the chop frequency."""
+        taps = [OUT] + list(range(6, NODES)) + [M]
+        g = SECTIONS / (self.rd * self.rscale)
+        elements = []
+        for a, b in zip(taps, taps[1:]):
+            elements.append((a, b, np.full_like(s, g)))
+            for node in (a, b):
+                if node not in (OUT, M):
+                    elements.append((node, None, s * self.rd_parasitic / 2))
+        elements.append((M, None, s * self.rd_parasitic / 2))
+        return elements
+
+    def matrix(self, frequency):
+        frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+        s = 2j * np.pi * frequency
+        a = np.zeros((len(s), NODES, NODES), dtype=complex)
+        for node_a, node_b, y in self.conductances(s):
+            a[:, node_a, node_a] += y
+            if node_b is not None:
+                a[:, node_b, node_b] += y
+                a[:, node_a, node_b] -= y
+                a[:, node_b, node_a] -= y
+
+        # ota1 forces OUT = A(s) (P - M), so its row is that equation and not a node sum
+        gain = self.a0 / (1 + s * self.a0 / (2 * np.pi * self.gbw)) / (1 + s / (2 * np.pi * self.p2))
+        a[:, OUT, :] = 0
+        a[:, OUT, OUT] = 1
+        a[:, OUT, P] = -gain
+        a[:, OUT, M] = gain
+        return a, gain
+
+    def solve(self, frequency, excitations):
+        """Node voltages for each excitation vector (frequencies x nodes)."""
+        a, _ = self.matrix(frequency)
+        return np.linalg.solve(a, excitations)
+
+    def response(self, frequency):
+        """(S1 - MN) / vin and S1 / vin over frequency."""
+        frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+        drive = np.zeros((len(frequency), NODES, 1), dtype=complex)
+        g = 1 / (self.leg + self.switch)
+        drive[:, MP, 0] = 0.5 * g
+        drive[:, MN, 0] = -0.5 * g
+        v = self.solve(frequency, drive)[:, :, 0]
+        return v[:, OUT] - v[:, MN], v[:, OUT]
+
+    def noise_sources(self):
+        """(name, excitation builder, one-sided density) of each source, in A^2/Hz or V^2/Hz."""
+        kt4 = 4 * BOLTZMANN * (self.temp + 273.15)
+        r = self.rscale
+        tc = 1 + 170e-6 * (self.temp - 27)
+        sources = [
+            ("bridge and switches", (MP, None), kt4 / (self.leg + self.switch)),
+            ("bridge and switches", (MN, None), kt4 / (self.leg + self.switch)),
+            ("R1", (MP, X), kt4 / (self.r1 * r * tc)),
+            ("R3", (X, OUT), kt4 / (self.r3 * r * tc)),
+            ("R2", (P, MN), kt4 / (self.r2 * r * tc)),
+        ]
+        taps = [OUT] + list(range(6, NODES)) + [M]
+        sources += [("divider DC path", (a, b), kt4 * SECTIONS / (self.rd * r * tc))
+                    for a, b in zip(taps, taps[1:])]
+        return sources
+
+    def noise(self, frequency=CHOP):
+        """Output noise density at S1 by group, V/rtHz, at one frequency."""
+        a, gain = self.matrix(frequency)
+        shares = {}
+        for name, (node_a, node_b), density in self.noise_sources():
+            drive = np.zeros((1, NODES, 1), dtype=complex)
+            drive[0, node_a, 0] = 1
+            if node_b is not None:
+                drive[0, node_b, 0] = -1
+            v = np.linalg.solve(a, drive)[0, :, 0]
+            shares[name] = shares.get(name, 0) + abs(v[OUT]) ** 2 * density
+        drive = np.zeros((1, NODES, 1), dtype=complex)
+        drive[0, OUT, 0] = -gain[0]
+        v = np.linalg.solve(a, drive)[0, :, 0]
+        shares["ota1"] = abs(v[OUT]) ** 2 * self.en ** 2
+        return {name: math.sqrt(power) for name, power in shares.items()}
+
+
+def trimmed(network, low=0.5, high=2.0, steps=60):
+    """The network with its capacitor factor at the peak of |S1 - MN| at the chop frequency
+    (a golden-section search, as a continuous trim)."""
+    ratio = (math.sqrt(5) - 1) / 2
+
+    def gain(factor):
+        return abs(dataclasses.replace(network, trim=factor).response(CHOP)[0][0])
+
+    a, b = math.log(low), math.log(high)
+    for _ in range(steps):
+        c = b - ratio * (b - a)
+        d = a + ratio * (b - a)
+        if gain(math.exp(c)) > gain(math.exp(d)):
+            b = d
+        else:
+            a = c
+    return dataclasses.replace(network, trim=math.exp((a + b) / 2))
+
+
+def band(network, start=50e3, stop=1e6, points=800):
+    """Centre, peak |S1 - MN| and Q from the -3 dB points."""
+    frequency = np.geomspace(start, stop, points)
+    h = abs(network.response(frequency)[0])
+    peak = int(np.argmax(h))
+    half = h[peak] / math.sqrt(2)
+    below = np.nonzero(h[:peak] < half)[0]
+    above = np.nonzero(h[peak:] < half)[0]
+    if not len(below) or not len(above):
+        return frequency[peak], h[peak], math.inf
+    low = frequency[below[-1]]
+    high = frequency[peak + above[0]]
+    centre = math.sqrt(low * high)
+    return centre, h[peak], centre / (high - low)
+
+
+def input_noise(network, later=3e-9):
+    """Input-referred white noise at the chop frequency, V/rtHz, and the shares by group."""
+    shares = network.noise()
+    gain = abs(network.response(CHOP)[1][0])
+    referred = {name: value / gain for name, value in shares.items()}
+    total = math.sqrt(sum(value ** 2 for value in referred.values()) + later ** 2)
+    return total * FOLDING, referred
