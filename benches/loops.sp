@@ -11,7 +11,7 @@ loops: loop gain of stage 1, stage 2 and the inverter in place, bridge attached
 .param leg=5k
 VDD VDD 0 {vdd}
 VAC AC 0 dc 0
-XTEST VDD 0 INP INN CLK IREF TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN AC tester code=8 hold=1 leg={leg}
+XTEST VDD 0 INP INN CLK IREF TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN AC tester code=7 hold=1 leg={leg}
 XDUT VDD 0 INP INN CLK IREF TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN OA1 FB1 OA2 FB2 OA3 FB3 talmox_loop
 
 VPROBE1 OA1 FB1 dc 0 ac 0

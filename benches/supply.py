@@ -17,10 +17,12 @@ def main():
     results = []
     for vdd in SUPPLIES:
         output, gain = chain.stepped_output(code, vdd=vdd, name=f"vdd{vdd}")
-        print(f"output_{str(vdd).replace('.', 'v')}_uv = {output * 1e6:.3f}")
-        print(f"gain_{str(vdd).replace('.', 'v')} = {gain:.4f}")
+        label = str(vdd).replace(".", "v")
+        print(f"output_{label}_uv = {output * 1e6:.4g}")
+        print(f"input_{label}_uv = {output / gain * 1e6:.4g}")
+        print(f"gain_{label} = {gain:.4f}")
         results.append((output, gain))
-    print(f"shift_uv = {supply.shift(*results) * 1e6:.3f}")
+    print(f"shift_uv = {supply.shift(*results) * 1e6:.4g}")
 
 
 if __name__ == "__main__":

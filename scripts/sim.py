@@ -16,6 +16,9 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, help="override the corner's temperature")
     parser.add_argument("--vdd", type=float, help="override the corner's supply")
+    parser.add_argument("--process", choices=("tt", "ss", "ff"), help="override the MOS corner")
+    parser.add_argument("--res", choices=("typ", "wcs", "bcs"), help="override the rppd corner")
+    parser.add_argument("--cap", choices=("typ", "wcs", "bcs"), help="override the cap_cmim corner")
     parser.add_argument("--param", action="append", default=[],
                         help="NAME=VALUE, a .param placed last so it overrides the deck's own")
     parser.add_argument("--out", help="run folder (default build/sim/DECK/CORNER)")
@@ -39,7 +42,8 @@ def main():
         end = next((i for i in range(len(lines) - 1, -1, -1) if lines[i].strip().lower() == ".end"),
                    len(lines))
         body = "\n".join(lines[:end] + [f".param {item}" for item in args.param] + lines[end:])
-    text = "\n".join([title, spice.header(args.corner), *overrides, blocks, body]) + "\n"
+    kit = {key: getattr(args, key) for key in ("process", "res", "cap") if getattr(args, key)}
+    text = "\n".join([title, spice.header(args.corner, **kit), *overrides, blocks, body]) + "\n"
     try:
         spice.run(text, out, name=deck.stem)
     except spice.SimulationError as error:

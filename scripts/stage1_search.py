@@ -32,10 +32,10 @@ def evaluate(network, hot):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gbw", type=float, default=25e6, help="ota1 at 27 C")
-    parser.add_argument("--gbw-hot", type=float, default=16e6, help="ota1 at fast_hot")
-    parser.add_argument("--en-hot", type=float, default=14.5e-9, help="ota1 at fast_hot, V/rtHz")
-    parser.add_argument("--switch", type=float, default=250.0)
+    parser.add_argument("--gbw", type=float, default=43.5e6, help="ota1 at 27 C")
+    parser.add_argument("--gbw-hot", type=float, default=32.5e6, help="ota1 at fast_hot")
+    parser.add_argument("--en-hot", type=float, default=12.6e-9, help="ota1 at fast_hot, V/rtHz")
+    parser.add_argument("--switch", type=float, default=240.0)
     parser.add_argument("--limit", type=int, default=25)
     args = parser.parse_args()
 
@@ -43,8 +43,8 @@ def main():
     hot = dict(temp=125.0, gbw=args.gbw_hot, en=args.en_hot)
     found = []
     grid = itertools.product((8e3, 10e3, 12.2e3, 15e3, 20e3), (60e3, 80e3, 109e3, 140e3, 180e3),
-                             (30e3, 45e3, 64.6e3, 90e3, 120e3), (0.25, 0.41, 0.7, 1.0),
-                             (3.0, 4.0, 5.0, 6.0, 8.0))
+                             (45e3, 64.6e3, 80e3, 100e3, 120e3), (0.25, 0.41, 0.55, 0.7, 1.0),
+                             (4.0, 5.0, 6.0, 7.0, 8.0))
     for r1, r2, r3, ratio, k in grid:
         network = dataclasses.replace(base, r1=r1, r2=r2, r3=r3, c2=16.9e-12, c1=16.9e-12 * ratio, k=k)
         nominal = stage1.trimmed(network, steps=30)

@@ -1,20 +1,21 @@
 * ota1: low-noise PMOS-input two-stage Miller OTA of the stage-1 band-pass
 .subckt ota1 PLUS MINUS OUT VBP VDD VSS
 
-* tail, 30 units (gm/ID 13, L 2u)
-XMT TAIL VBP VDD VDD sg13_hv_pmos w=300u l=2u ng=30
+* tail, 38 units, 37 uA (gm/ID 13, L 2u)
+XMT TAIL VBP VDD VDD sg13_hv_pmos w=380u l=2u ng=38
 
-* input pair, four instances a side for a common-centroid layout (gm/ID 18, L 1.5u)
+* input pair, four instances a side for a common-centroid layout (gm/ID 20, L 1u)
 * Bulks sit on the tail to drop the body effect at 2.7 V. PLUS drives the output side
-* because the second stage inverts.
-XM1A X PLUS TAIL TAIL sg13_hv_pmos w=120u l=1.5u ng=12
-XM1B X PLUS TAIL TAIL sg13_hv_pmos w=120u l=1.5u ng=12
-XM1C X PLUS TAIL TAIL sg13_hv_pmos w=120u l=1.5u ng=12
-XM1D X PLUS TAIL TAIL sg13_hv_pmos w=120u l=1.5u ng=12
-XM2A D2 MINUS TAIL TAIL sg13_hv_pmos w=120u l=1.5u ng=12
-XM2B D2 MINUS TAIL TAIL sg13_hv_pmos w=120u l=1.5u ng=12
-XM2C D2 MINUS TAIL TAIL sg13_hv_pmos w=120u l=1.5u ng=12
-XM2D D2 MINUS TAIL TAIL sg13_hv_pmos w=120u l=1.5u ng=12
+* because the second stage inverts. L stays at 1u because the gate-induced noise of these
+* wide devices is a quarter of their noise power at 210 kHz and grows with gate area.
+XM1A X PLUS TAIL TAIL sg13_hv_pmos w=120u l=1u ng=12
+XM1B X PLUS TAIL TAIL sg13_hv_pmos w=120u l=1u ng=12
+XM1C X PLUS TAIL TAIL sg13_hv_pmos w=120u l=1u ng=12
+XM1D X PLUS TAIL TAIL sg13_hv_pmos w=120u l=1u ng=12
+XM2A D2 MINUS TAIL TAIL sg13_hv_pmos w=120u l=1u ng=12
+XM2B D2 MINUS TAIL TAIL sg13_hv_pmos w=120u l=1u ng=12
+XM2C D2 MINUS TAIL TAIL sg13_hv_pmos w=120u l=1u ng=12
+XM2D D2 MINUS TAIL TAIL sg13_hv_pmos w=120u l=1u ng=12
 
 * mirror load (gm/ID 5, L 8u)
 * The mirror is kept weak and long so that its thermal and 1/f noise add little to the

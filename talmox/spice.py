@@ -46,12 +46,13 @@ def models_dir():
     return path
 
 
-def header(corner="tt"):
-    """Model and corner lines: signoff's own header when one is given, else ours."""
+def header(corner="tt", **overrides):
+    """Model and corner lines: signoff's own header when one is given, else ours. Keywords
+    (process, res, cap, temp, vdd) replace the corner's own entries."""
     given = os.environ.get("SIGNOFF_HEADER")
-    if given and os.environ.get("SIGNOFF_CORNER", corner) == corner:
+    if given and not overrides and os.environ.get("SIGNOFF_CORNER", corner) == corner:
         return f".include {given}"
-    entry = corners()[corner]
+    entry = dict(corners()[corner], **overrides)
     process = entry["process"]
     res = {"typ": "typ"}.get(entry.get("res", "typ"), entry.get("res", "typ"))
     cap = entry.get("cap", "typ")
@@ -104,19 +105,38 @@ def spiceinit_dir(workdir):
     return str(path)
 
 
+# Integration settings tried in turn when a bench transient stops on 'timestep too small'.
+# The kit's MOS models stop like this at the chopper's clock edges, at random points in the
+# run and for any one setting, so the bench moves on to the next setting and reports it.
+TRANSIENT_OPTIONS = (
+    ".options method=gear reltol=1e-3 rshunt=1e12",
+    ".options method=gear reltol=1e-4 rshunt=1e12",
+    ".options method=trap reltol=1e-4 rshunt=1e12",
+    ".options method=gear reltol=1e-4",
+    ".options method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11",
+)
+
+
 def run(deck, workdir, name="run", timeout=3600):
     """Run one deck in batch mode; return the folder. Any sign of failure raises.
 
-    A transient at reltol 1e-3 that stops on 'timestep too small' is run once more at 1e-4,
-    which the kit's MOS models often need at a clock edge, and the retry is reported."""
-    try:
+    A deck whose options line is one of TRANSIENT_OPTIONS and that stops on 'timestep too
+    small' is run again with each later line in turn."""
+    lines = deck.splitlines()
+    own = [index for index, line in enumerate(lines) if line.strip() in TRANSIENT_OPTIONS]
+    if not own:
         return _run_once(deck, workdir, name, timeout)
-    except SimulationError as error:
-        loose = "reltol=0.001" in deck
-        if not (loose and "timestep too small" in str(error)):
-            raise
-        print(f"{workdir}/{name}: timestep too small at reltol 1e-3, run again at 1e-4", file=sys.stderr)
-        return _run_once(deck.replace("reltol=0.001", "reltol=0.0001"), workdir, name, timeout)
+    index = own[0]
+    tried = TRANSIENT_OPTIONS[TRANSIENT_OPTIONS.index(lines[index].strip()):]
+    for attempt, options in enumerate(tried):
+        lines[index] = options
+        try:
+            return _run_once("\n".join(lines) + "\n", workdir, name, timeout)
+        except SimulationError as error:
+            if "timestep too small" not in str(error) or attempt == len(tried) - 1:
+                raise
+            print(f"{workdir}/{name}: timestep too small with '{options}', run again with "
+                  f"'{tried[attempt + 1]}'", file=sys.stderr)
 
 
 def _run_once(deck, workdir, name, timeout):

@@ -57,23 +57,37 @@ def test_unknown_corner_fails():
         spice.header("nokit_corner")
 
 
-def test_loose_transient_is_run_again_tighter(monkeypatch, tmp_path):
+def test_stopped_transient_moves_down_the_settings(monkeypatch, tmp_path):
     decks = []
 
     def once(deck, workdir, name, timeout):
         decks.append(deck)
-        if "reltol=0.001" in deck:
+        if "method=trap" not in deck:
             raise spice.SimulationError("run.log: 'timestep too small'")
         return workdir
 
     monkeypatch.setattr(spice, "_run_once", once)
-    spice.run(".options reltol=0.001\n", tmp_path)
-    assert len(decks) == 2 and "reltol=0.0001" in decks[1]
+    spice.run(f"title\n{spice.TRANSIENT_OPTIONS[0]}\n.end\n", tmp_path)
+    used = [next(line for line in deck.splitlines() if line.startswith(".options")) for deck in decks]
+    assert used == list(spice.TRANSIENT_OPTIONS[:3])
+
+
+def test_last_setting_failing_fails(monkeypatch, tmp_path):
+    calls = []
+
+    def once(deck, workdir, name, timeout):
+        calls.append(deck)
+        raise spice.SimulationError("run.log: 'timestep too small'")
+
+    monkeypatch.setattr(spice, "_run_once", once)
+    with pytest.raises(spice.SimulationError, match="timestep too small"):
+        spice.run(f"title\n{spice.TRANSIENT_OPTIONS[1]}\n.end\n", tmp_path)
+    assert len(calls) == len(spice.TRANSIENT_OPTIONS) - 1
 
 
 @pytest.mark.parametrize("deck, message", [
-    (".options reltol=0.0001\n", "run.log: 'timestep too small'"),
-    (".options reltol=0.001\n", "run.log: 'simulation(s) aborted'"),
+    (".options method=gear reltol=1e-5\n", "run.log: 'timestep too small'"),
+    (f"{spice.TRANSIENT_OPTIONS[0]}\n", "run.log: 'simulation(s) aborted'"),
 ])
 def test_other_failures_are_not_run_again(monkeypatch, tmp_path, deck, message):
     calls = []
