@@ -8,7 +8,7 @@ offset: residual input-referred offset at a fixed trim code, 10 kohm source
 .include spice/inverter.spice
 .include spice/talmox.spice
 
-.param code=8
+.param code=7
 VDD VDD 0 {vdd}
 VAC AC 0 dc 0
 XTEST VDD 0 INP INN CLK IREF TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN AC tester code={code} vdc=1m tstep=300u
