@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from talmox import chain, measure, spice, trim  # noqa: E402
+from talmox import chain, measure  # noqa: E402
 
 
 def main():
@@ -29,8 +29,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError, trim.TrimError) as error:
-        print(f"chain bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    chain.command(main, "chain")

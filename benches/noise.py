@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from talmox import bench, chain, measure, spice, trim  # noqa: E402
+from talmox import bench, chain, measure  # noqa: E402
 
 GROUPS = [
     ("bridge", ".xtest."),
@@ -52,6 +52,8 @@ def main():
     folded = measure.fold(frequencies, density ** 2, bench.CHOP, baseband)
     input_density = measure.band_mean_density(baseband, folded / gain ** 2, 100.0, 5e3)
     print(f"vn_in_nv = {input_density * 1e9:.2f}")
+    print("vn_in_nv is an estimate: .noise with the chopper held in phase 1, folded from the odd "
+          "harmonics to first order, over the demodulated gain of the same run", file=sys.stderr)
 
     grouped = {}
     for generator, value in shares.items():
@@ -61,8 +63,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError, trim.TrimError) as error:
-        print(f"noise bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    chain.command(main, "noise")

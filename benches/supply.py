@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from talmox import chain, measure, spice, supply, trim  # noqa: E402
+from talmox import chain, supply  # noqa: E402
 
 SUPPLIES = (2.7, 3.6)
 
@@ -26,8 +26,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError, trim.TrimError, ValueError) as error:
-        print(f"supply bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    chain.command(main, "supply")

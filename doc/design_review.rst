@@ -38,8 +38,10 @@ First review
      - serious
      - Stage-1 values chosen for G1 within 1.5 dB over the R and C corners after trim.
        Stage 1 must be stable with a 0 ohm source, and the datasheet states the range.
-     - chain at slow_cold and fast_hot (Q, G1); loops with the bridge; ``make
-       loops-zero-source``.
+     - chain at every corner (Q, G1); ``scripts/stage1_corners.py`` (G1 +1.22 / -0.90 dB
+       over the R and C corners, schematic); loops with the bridge; ``make
+       loops-zero-source`` (78.9 deg at tt). Q with a 0 ohm source is 0.84, not near 3,
+       and is recorded in the stage-1 design note.
    * - D4. MN carries minus half the input as a chopped square wave, so a wideband copy with
        all its harmonics reaches stage 2 beside the band-pass output.
      - minor
@@ -102,12 +104,14 @@ Later cases
    * - R3. With K = 5, a 15 MHz ota1 pulls f0 down by about 10%, and its 25% drift over
        temperature takes 2.5% of the centre budget, so the budget sums to 9%.
      - serious
-     - ota1 sized for a gain-bandwidth of at least 30 MHz at K = 5, or a lower K, with its
-       noise and phase margin budgets redone together.
+     - ota1 went to 49 uA with a 1 um input pair: 43 MHz at tt and 32 MHz at fast_hot
+       (gain at 1 MHz, ``ota1_open.sp``), noise and phase margin checked with it. K rose to
+       7 to hold G1 over the corners, so 2e is 4.8% at tt and 6.4% at fast_hot.
      - chain bp_centre and loops pm_stage1 at every corner.
    * - R4. The offset deck had no gain measurement. At an untrimmed code the demodulated gain
        is about 0.42 of its peak, so dividing by 100 reads the offset at half its value.
      - serious
-     - The offset deck states its code and steps the input by 1 mV after the zero-input
-       window, so each sample's offset is divided by its own gain.
+     - The offset bench fixes the code at the typical part's trimmed code (7) and steps the
+       input by 1 mV after the zero-input window, so each sample's offset is divided by
+       its own gain at that code.
      - offset at tt, 30 samples (offset_gain printed beside offset_uv).

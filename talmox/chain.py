@@ -3,6 +3,7 @@
 import math
 import os
 import pathlib
+import sys
 
 import numpy as np
 
@@ -135,3 +136,12 @@ def generator_shares(log):
     totals = [name for name in generators
               if not any(name != other and name.startswith(other + "_") for other in generators)]
     return {name[len("onoise_"):]: values[name] / transfer for name in totals}
+
+
+def command(main, bench_name):
+    """Run a command bench's main; any failed simulation or measurement exits 1."""
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError, trim.TrimError, ValueError) as error:
+        print(f"{bench_name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,6 +1,5 @@
 """Measurements on simulated waveforms and spectra."""
 
-import cmath
 import math
 
 import numpy as np

@@ -1,0 +1,59 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+
+import results_table  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "results"
+
+
+def rows(text):
+    return {line.split("|")[1].strip(): [cell.strip() for cell in line.strip().strip("|").split("|")]
+            for line in text.splitlines()[2:]}
+
+
+def test_figures_go_to_their_corners():
+    table = rows(results_table.table(CASES, pending=CASES / "pending"))
+    assert table["gain_1k"][3:6] == ["39.98", "39.35", "39.48"]
+    assert table["supply_current"][3:6] == ["65.89", "", ""]
+    assert table["noise"][6].startswith("missed on the schematic; pending: missed at fast_hot")
+    assert table["offset"][3] == "not measured"
+
+
+def test_samples_show_their_range(tmp_path):
+    (tmp_path / "table.md").write_text((CASES / "table.md").read_text())
+    lines = (CASES / "values.csv").read_text().splitlines()
+    lines += ["offset,tt sample 1,12.5,uV,schematic", "offset,tt sample 2,-3.0,uV,schematic"]
+    (tmp_path / "values.csv").write_text("\n".join(lines) + "\n")
+    table = rows(results_table.table(tmp_path, pending=CASES / "pending"))
+    assert table["offset"][3] == "-3 to 12.5 (2 samples)"
+
+
+@pytest.mark.parametrize("name, content", [
+    ("values.csv", "row,where,value\ngain_1k,tt,forty\n"),
+    ("values.csv", "nothing here\n"),
+    ("table.md", "| Row | Limit |\n"),
+])
+def test_garbled_input_fails(tmp_path, name, content):
+    for other in ("values.csv", "table.md"):
+        (tmp_path / other).write_text((CASES / other).read_text())
+    (tmp_path / name).write_text(content)
+    with pytest.raises((results_table.TableError, KeyError)):
+        results_table.table(tmp_path, pending=CASES / "pending")
+
+
+def test_missing_row_fails(tmp_path):
+    (tmp_path / "values.csv").write_text((CASES / "values.csv").read_text())
+    text = "\n".join(line for line in (CASES / "table.md").read_text().splitlines()
+                     if "phase margin of the unity-gain" not in line)
+    (tmp_path / "table.md").write_text(text + "\n")
+    with pytest.raises(results_table.TableError, match="pm_inverter"):
+        results_table.table(tmp_path, pending=CASES / "pending")
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(OSError):
+        results_table.table(tmp_path / "absent", pending=CASES / "pending")
