@@ -35,8 +35,11 @@ def read_values(path):
                 number = float(record["value"])
             except (TypeError, ValueError) as error:
                 raise TableError(f"{path}: unreadable value {record['value']!r}") from error
-            corner = re.split(r"[\s_/]*sample", record["where"])[0]
-            values.setdefault((record["row"], corner), []).append(number)
+            corner, _, qualifier = record["where"].partition(",")
+            corner = re.split(r"[\s_/]*sample", corner)[0].strip()
+            entry = values.setdefault((record["row"], corner), {"numbers": [], "qualifier": ""})
+            entry["numbers"].append(number)
+            entry["qualifier"] = qualifier.strip() or entry["qualifier"]
     return values
 
 
@@ -72,10 +75,12 @@ def limit_text(spec):
     return ", ".join(parts)
 
 
-def figure_text(numbers):
+def figure_text(entry):
+    numbers = entry["numbers"]
     if len(numbers) == 1:
         return f"{numbers[0]:.4g}"
-    return f"{min(numbers):.4g} to {max(numbers):.4g} ({len(numbers)} samples)"
+    note = entry["qualifier"] or f"{len(numbers)} samples"
+    return f"{min(numbers):.4g} to {max(numbers):.4g} ({note})"
 
 
 def table(folder, limits=LIMITS, pending=PENDING):
@@ -96,9 +101,9 @@ def table(folder, limits=LIMITS, pending=PENDING):
         verdict, worst = status[spec["about"]]
         cells = []
         for corner in corners:
-            numbers = values.get((spec["name"], corner))
-            if numbers:
-                cells.append(figure_text(numbers))
+            entry = values.get((spec["name"], corner))
+            if entry:
+                cells.append(figure_text(entry))
             elif corner in spec.get("corners", corners):
                 cells.append("not measured")
             else:

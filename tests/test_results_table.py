@@ -20,16 +20,27 @@ def test_figures_go_to_their_corners():
     assert table["gain_1k"][3:6] == ["39.98", "39.35", "39.48"]
     assert table["supply_current"][3:6] == ["65.89", "", ""]
     assert table["noise"][6].startswith("missed on the schematic; pending: missed at fast_hot")
-    assert table["offset"][3] == "not measured"
+    assert table["offset"][3] == "-0.1061 to 0.1065 (3sigma of 30 samples)"
+    assert table["model_gain"][3] == "not measured"
 
 
 def test_samples_show_their_range(tmp_path):
     (tmp_path / "table.md").write_text((CASES / "table.md").read_text())
-    lines = (CASES / "values.csv").read_text().splitlines()
+    lines = [line for line in (CASES / "values.csv").read_text().splitlines() if not line.startswith("offset,")]
     lines += ["offset,tt sample 1,12.5,uV,schematic", "offset,tt sample 2,-3.0,uV,schematic"]
     (tmp_path / "values.csv").write_text("\n".join(lines) + "\n")
     table = rows(results_table.table(tmp_path, pending=CASES / "pending"))
     assert table["offset"][3] == "-3 to 12.5 (2 samples)"
+
+
+def test_statistic_keeps_its_label(tmp_path):
+    (tmp_path / "table.md").write_text((CASES / "table.md").read_text())
+    lines = [line for line in (CASES / "values.csv").read_text().splitlines() if not line.startswith("offset,")]
+    lines += ['offset,"tt, 3sigma of 30 samples",0.1065,uV,schematic',
+              'offset,"tt, 3sigma of 30 samples",-0.1061,uV,schematic']
+    (tmp_path / "values.csv").write_text("\n".join(lines) + "\n")
+    table = rows(results_table.table(tmp_path, pending=CASES / "pending"))
+    assert table["offset"][3] == "-0.1061 to 0.1065 (3sigma of 30 samples)"
 
 
 @pytest.mark.parametrize("name, content", [
