@@ -21,22 +21,22 @@ XMP1 VBP1 VBP1 VDD VDD sg13_hv_pmos w=10u l=2u ng=1
 XMP2 VBP2 VBP2 VDD VDD sg13_hv_pmos w=10u l=2u ng=1
 
 * bias line decoupling to VDD
-XCB1 VBP1 VDD cap_cmim w=36u l=36u m=1
-XCB2 VBP2 VDD cap_cmim w=26u l=26u m=1
+XCB1 VBP1 VDD cap_cmim w=36u l=36u
+XCB2 VBP2 VDD cap_cmim w=26u l=26u
 
 * VCM divider, 8 x 250 kohm
-XRU1 VDD U1 VSS rppd w=0.5u l=487u b=0 m=1
-XRU2 U1 U2 VSS rppd w=0.5u l=487u b=0 m=1
-XRU3 U2 U3 VSS rppd w=0.5u l=487u b=0 m=1
-XRU4 U3 VCM VSS rppd w=0.5u l=487u b=0 m=1
-XRL1 VCM L3 VSS rppd w=0.5u l=487u b=0 m=1
-XRL2 L3 L2 VSS rppd w=0.5u l=487u b=0 m=1
-XRL3 L2 L1 VSS rppd w=0.5u l=487u b=0 m=1
-XRL4 L1 VSS VSS rppd w=0.5u l=487u b=0 m=1
+XRU1 VDD U1 VSS rppd w=0.5u l=487u b=0
+XRU2 U1 U2 VSS rppd w=0.5u l=487u b=0
+XRU3 U2 U3 VSS rppd w=0.5u l=487u b=0
+XRU4 U3 VCM VSS rppd w=0.5u l=487u b=0
+XRL1 VCM L3 VSS rppd w=0.5u l=487u b=0
+XRL2 L3 L2 VSS rppd w=0.5u l=487u b=0
+XRL3 L2 L1 VSS rppd w=0.5u l=487u b=0
+XRL4 L1 VSS VSS rppd w=0.5u l=487u b=0
 
 * VCM filter, 5 pF to each rail so VCM follows VDD/2 at all frequencies
-XCV1 VCM VSS cap_cmim w=58u l=58u m=1
-XCV2 VCM VDD cap_cmim w=58u l=58u m=1
+XCV1 VCM VSS cap_cmim w=58u l=58u
+XCV2 VCM VDD cap_cmim w=58u l=58u
 
 Cw_X0 X0 VSS 1f
 Cw_X1 X1 VSS 1f

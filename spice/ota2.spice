@@ -20,8 +20,8 @@ XM7 OUT VBP VDD VDD sg13_hv_pmos w=40u l=2u ng=4
 * Miller compensation, 0.34 pF with a 51 kohm nulling resistor
 * Rz sits on the X side because with it on OUT the operating point at fast_hot
 * met a singular matrix at the middle node.
-XRZ X Z VSS rppd w=0.5u l=100u b=0 m=1
-XCC Z OUT cap_cmim w=15u l=15u m=1
+XRZ X Z VSS rppd w=0.5u l=100u b=0
+XCC Z OUT cap_cmim w=15u l=15u
 
 Cw_TAIL TAIL VSS 3f
 Cw_D1 D1 VSS 2f

@@ -5,11 +5,11 @@ XOTA IN G OA VBP VDD VSS ota2
 
 * feedback, G2 = 1 + l(XRF)/l(XRG)
 * G2 follows stage 1's gain. Change only l of XRF, by 584u per unit of G2 - 1.
-XRF FB G VSS rppd w=0.5u l=549u b=0 m=1
-XRG G C VSS rppd w=0.5u l=584u b=0 m=1
+XRF FB G VSS rppd w=0.5u l=549u b=0
+XRG G C VSS rppd w=0.5u l=584u b=0
 
 * coupling to VSS, 33 pF with 300 kohm puts the corner at 16 kHz
-XCC C VSS cap_cmim w=148u l=148u m=1
+XCC C VSS cap_cmim w=148u l=148u
 
 Cw_G G VSS 3f
 Cw_C C VSS 5f

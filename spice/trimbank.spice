@@ -5,49 +5,49 @@
 * near 3 ns. The TRIM level of VDD gives each switch about VDD/2 of gate drive over MN.
 
 * bit 0, 1 unit a side
-XCA0 XA A0 cap_cmim w=18.8u l=18.8u m=1
+XCA0 XA A0 cap_cmim w=18.8u l=18.8u
 XSA0 A0 T0 YA VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XCB0 XB B0 cap_cmim w=25.3u l=25.3u m=1
+XCB0 XB B0 cap_cmim w=25.3u l=25.3u
 XSB0 B0 T0 YB VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * bit 1, 2 units a side
-XCA1a XA A1 cap_cmim w=18.8u l=18.8u m=1
-XCA1b XA A1 cap_cmim w=18.8u l=18.8u m=1
+XCA1a XA A1 cap_cmim w=18.8u l=18.8u
+XCA1b XA A1 cap_cmim w=18.8u l=18.8u
 XSA1 A1 T1 YA VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XCB1a XB B1 cap_cmim w=25.3u l=25.3u m=1
-XCB1b XB B1 cap_cmim w=25.3u l=25.3u m=1
+XCB1a XB B1 cap_cmim w=25.3u l=25.3u
+XCB1b XB B1 cap_cmim w=25.3u l=25.3u
 XSB1 B1 T1 YB VSS sg13_hv_nmos w=4u l=0.45u ng=2
 
 * bit 2, 4 units a side
-XCA2a XA A2 cap_cmim w=18.8u l=18.8u m=1
-XCA2b XA A2 cap_cmim w=18.8u l=18.8u m=1
-XCA2c XA A2 cap_cmim w=18.8u l=18.8u m=1
-XCA2d XA A2 cap_cmim w=18.8u l=18.8u m=1
+XCA2a XA A2 cap_cmim w=18.8u l=18.8u
+XCA2b XA A2 cap_cmim w=18.8u l=18.8u
+XCA2c XA A2 cap_cmim w=18.8u l=18.8u
+XCA2d XA A2 cap_cmim w=18.8u l=18.8u
 XSA2 A2 T2 YA VSS sg13_hv_nmos w=8u l=0.45u ng=4
-XCB2a XB B2 cap_cmim w=25.3u l=25.3u m=1
-XCB2b XB B2 cap_cmim w=25.3u l=25.3u m=1
-XCB2c XB B2 cap_cmim w=25.3u l=25.3u m=1
-XCB2d XB B2 cap_cmim w=25.3u l=25.3u m=1
+XCB2a XB B2 cap_cmim w=25.3u l=25.3u
+XCB2b XB B2 cap_cmim w=25.3u l=25.3u
+XCB2c XB B2 cap_cmim w=25.3u l=25.3u
+XCB2d XB B2 cap_cmim w=25.3u l=25.3u
 XSB2 B2 T2 YB VSS sg13_hv_nmos w=8u l=0.45u ng=4
 
 * bit 3, 8 units a side
-XCA3a XA A3 cap_cmim w=18.8u l=18.8u m=1
-XCA3b XA A3 cap_cmim w=18.8u l=18.8u m=1
-XCA3c XA A3 cap_cmim w=18.8u l=18.8u m=1
-XCA3d XA A3 cap_cmim w=18.8u l=18.8u m=1
-XCA3e XA A3 cap_cmim w=18.8u l=18.8u m=1
-XCA3f XA A3 cap_cmim w=18.8u l=18.8u m=1
-XCA3g XA A3 cap_cmim w=18.8u l=18.8u m=1
-XCA3h XA A3 cap_cmim w=18.8u l=18.8u m=1
+XCA3a XA A3 cap_cmim w=18.8u l=18.8u
+XCA3b XA A3 cap_cmim w=18.8u l=18.8u
+XCA3c XA A3 cap_cmim w=18.8u l=18.8u
+XCA3d XA A3 cap_cmim w=18.8u l=18.8u
+XCA3e XA A3 cap_cmim w=18.8u l=18.8u
+XCA3f XA A3 cap_cmim w=18.8u l=18.8u
+XCA3g XA A3 cap_cmim w=18.8u l=18.8u
+XCA3h XA A3 cap_cmim w=18.8u l=18.8u
 XSA3 A3 T3 YA VSS sg13_hv_nmos w=16u l=0.45u ng=8
-XCB3a XB B3 cap_cmim w=25.3u l=25.3u m=1
-XCB3b XB B3 cap_cmim w=25.3u l=25.3u m=1
-XCB3c XB B3 cap_cmim w=25.3u l=25.3u m=1
-XCB3d XB B3 cap_cmim w=25.3u l=25.3u m=1
-XCB3e XB B3 cap_cmim w=25.3u l=25.3u m=1
-XCB3f XB B3 cap_cmim w=25.3u l=25.3u m=1
-XCB3g XB B3 cap_cmim w=25.3u l=25.3u m=1
-XCB3h XB B3 cap_cmim w=25.3u l=25.3u m=1
+XCB3a XB B3 cap_cmim w=25.3u l=25.3u
+XCB3b XB B3 cap_cmim w=25.3u l=25.3u
+XCB3c XB B3 cap_cmim w=25.3u l=25.3u
+XCB3d XB B3 cap_cmim w=25.3u l=25.3u
+XCB3e XB B3 cap_cmim w=25.3u l=25.3u
+XCB3f XB B3 cap_cmim w=25.3u l=25.3u
+XCB3g XB B3 cap_cmim w=25.3u l=25.3u
+XCB3h XB B3 cap_cmim w=25.3u l=25.3u
 XSB3 B3 T3 YB VSS sg13_hv_nmos w=16u l=0.45u ng=8
 
 Cw_A0 A0 VSS 1f

@@ -2,7 +2,7 @@ rppd thermal noise against 4kTR
 .lib __MODELS__/cornerRES.lib res_typ
 .temp 27
 IIN 0 N dc 0 ac 1
-XR1 N 0 0 rppd w=1u l=50u b=0 m=1
+XR1 N 0 0 rppd w=1u l=50u b=0
 .control
 set num_threads=1
 op
