@@ -40,7 +40,7 @@ First review
        Stage 1 must be stable with a 0 ohm source, and the datasheet states the range.
      - chain at every corner (Q, G1); ``scripts/stage1_corners.py`` (G1 +1.22 / -0.90 dB
        over the R and C corners, schematic); loops with the bridge; ``make
-       loops-zero-source`` (78.9 deg at tt). Q with a 0 ohm source is 0.84, not near 3,
+       loops-zero-source`` (78.9 deg at tt, schematic). Q with a 0 ohm source is 0.84, not near 3,
        and is recorded in the stage-1 design note.
    * - D4. MN carries minus half the input as a chopped square wave, so a wideband copy with
        all its harmonics reaches stage 2 beside the band-pass output.
@@ -105,8 +105,9 @@ Later cases
        temperature takes 2.5% of the centre budget, so the budget sums to 9%.
      - serious
      - ota1 went to 49 uA with a 1 um input pair: 43 MHz at tt and 32 MHz at fast_hot
-       (gain at 1 MHz, ``ota1_open.sp``), noise and phase margin checked with it. K rose to
-       7 to hold G1 over the corners, so 2e is 4.8% at tt and 6.4% at fast_hot.
+       (gain at 1 MHz, ``ota1_open.sp``, schematic), noise and phase margin checked with it.
+       K rose to 7 to hold G1 over the corners, so by the plan's formula 2e is 4.8% at tt
+       and 6.4% at fast_hot.
      - chain bp_centre and loops pm_stage1 at every corner.
    * - R4. The offset deck had no gain measurement. At an untrimmed code the demodulated gain
        is about 0.42 of its peak, so dividing by 100 reads the offset at half its value.

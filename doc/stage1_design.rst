@@ -29,14 +29,15 @@ unity gain at DC and the divider adds no noise at 210 kHz.
      - 15.3 pF at code 0, plus 0.96 pF per LSB
      - P and X
    * - divider
-     - 2.1 pF over 6 x 2.1 pF (K = 7), 3 Mohm across the top
+     - 4.2 pF over 6 x 4.2 pF (K = 7), 3 Mohm across the top
      - S1, M (ota1's minus input), MN
    * - ota1
-     - 49 uA, 9.5 nV/rtHz at 210 kHz and 43 MHz gain-bandwidth at tt
+     - 49 uA, 9.5 nV/rtHz at 210 kHz and 43 MHz gain-bandwidth at tt (``ota1_open.sp``,
+       schematic)
      - P, M, S1
 
 At typical the trimmed centre is 211 kHz with Q = 2.6 and a peak of 32 between S1 and
-MN, with the bridge model attached.
+MN, with the bridge model attached (chain bench at tt in the CI run, schematic).
 
 How the values were found
 -------------------------
@@ -59,7 +60,7 @@ element's share at 210 kHz (noise bench, tt).
 45 to 120 kohm, C1/C2 from 0.25 to 1 and K from 4 to 8, with ota1 at 43.5 MHz and
 32.5 MHz (27 C and fast_hot) and 12.6 nV/rtHz at fast_hot. Of 118 points with G1 from 24
 to 40 and Q from 2.3 to 3.3, 91 kept G1 within 1.5 dB over the rppd corners. The ten with
-the lowest noise at 125 C (model, rppd at its low corner):
+the lowest noise at 125 C (nodal model, rppd at its low corner):
 
 ==== ===== ===== ===== === ==== ==== =================== =================
 R1 k R2 k  R3 k  C1/C2 K   G1   Q    G1 at R -10%, +10%  noise, nV/rtHz
@@ -82,7 +83,7 @@ together, the points with C1/C2 = 0.41 spread G1 by about +1.5 dB, while C1/C2 =
 stays near +1.2 dB, so we took the ninth row (K = 7), which costs 2.3 nV/rtHz at 125 C
 against the first.
 
-The points tried on transistors, in order:
+The points tried on transistors, in order (schematic, except where the model is named):
 
 .. list-table::
    :header-rows: 1
@@ -92,20 +93,20 @@ The points tried on transistors, in order:
      - Noise, nV/rtHz (noise bench)
    * - R1 12.2k, R2 109k, R3 64.6k, C1/C2 0.41, K 5, ota1 41 uA
      - +1.62 / -1.15 dB (bcs / wcs for both)
-     - 40.07 at tt
+     - 40.07 at tt (noise bench)
    * - R1 12.2k, R2 109k, R3 80k, C1/C2 0.55, K 6, ota1 49 uA
      - +1.30 / -0.94 dB
      - 39.8 at tt (model)
    * - R1 10k, R2 80k, R3 80k, C1/C2 0.55, K 7, ota1 49 uA
      - +1.22 / -0.90 dB
-     - 47.38 at fast_hot
+     - 47.38 at fast_hot (noise bench)
 
 Corners after trim
 ------------------
 
 ``scripts/stage1_corners.py`` runs ``benches/blocks/stage1_ac.sp`` on transistors at every
 code and takes the code of largest gain at 210 kHz, as the tester would, at 27 C and
-3.3 V (switch 0.24 kohm, as ``modin_ron.sp`` gives at tt):
+3.3 V (switch 0.24 kohm, as ``modin_ron.sp`` gives at tt). All figures are schematic:
 
 ======= ===== ======== ==== ======= ==== ==== ==================
 Process rppd  cap_cmim Code f0, kHz Q    G1   G1 against tt, dB
@@ -130,7 +131,7 @@ Source resistance
 -----------------
 
 Q follows the off-chip part of R1. With the code that trims the 10 kohm bridge at tt,
-``stage1_ac.sp`` and ``loops.sp`` give:
+``stage1_ac.sp`` and ``loops.sp`` give (tt, schematic):
 
 ============== ======= ==== ===== =====================
 Each leg       f0, kHz Q    G1    ota1 loop phase margin

@@ -12,7 +12,7 @@ Non-overlap gap too small
 In the first cut the NORs were fed back straight from the phase drivers. The
 gap between one phase falling and the other rising (both at VDD/2) was then
 only the NOR, predriver and driver delays, 0.56 ns at tt in
-``benches/blocks/modin_chop.sp``. That is about one edge time of the phases,
+``benches/blocks/modin_chop.sp`` (schematic). That is about one edge time of the phases,
 so it leaves nothing for mismatch or for the clock wires to demod.
 
 We added a pair of long-channel inverters (W = 0.6 um, L = 3 um) in each
@@ -35,7 +35,7 @@ The ff, -40 C, 3.6 V case is the fastest crossing and sets the floor.
 Unequal phase widths
 --------------------
 
-P1 then stayed high about 0.6 ns longer than P2 at tt. We first suspected the
+P1 then stayed high about 0.6 ns longer than P2 at tt (``modin_chop.sp``, schematic). We first suspected the
 extra inverter that makes the P2 side's clock, and tried an always-on
 transmission gate on the P1 side to match its delay. It changed nothing
 (0.50 ns with or without it), so it was removed.
@@ -44,7 +44,7 @@ The real cause is the input inverter's threshold. The clock arrives through
 1 kohm with 5 ns edges, so a threshold away from VDD/2 shifts the two edges in
 opposite directions. Widening the input PMOS from 1.2 um to 1.6 um brought the
 width difference (P1 minus P2) to -0.06 ns at tt, 0.22 ns at slow_cold and
--0.39 ns at fast_hot. That is below 1e-4 of the period, and the offset and
+-0.39 ns at fast_hot (``modin_chop.sp``, schematic). That is below 1e-4 of the period, and the offset and
 gain effects are far below the budgets.
 
 Operating point of the latch

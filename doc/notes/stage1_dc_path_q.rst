@@ -4,7 +4,8 @@ stage1: Q higher than the nodal model
 The first nodal model of stage 1 treated the divider's DC path as a plain 3 Mohm
 resistor across the feedback unit. With an ideal amplifier in place of ota1, it gave
 Q = 1.95 and a peak of 23 at code 7, where ``benches/blocks/stage1_ac.sp`` gave
-Q = 2.82 and 32 with the same ideal amplifier and the kit's devices (tt, 27 C).
+Q = 2.82 and 32 with the same ideal amplifier and the kit's devices (tt, 27 C,
+schematic).
 
 We replaced one group of kit devices at a time with ideal elements. Only the DC path
 mattered: with an ideal 2.97 Mohm it read 24.8, as the model did. The six rppd

@@ -65,7 +65,8 @@ The subcircuit is `talmox VDD VSS INP INN CLK IREF TRIM3 TRIM2 TRIM1 TRIM0 OUTP 
 The bridge legs are part of stage 1's filter, so the macro is specified for a bridge of
 10 kohm Thevenin resistance (5 kohm a leg) within 10%. Stage 1 stays stable from 0 ohm
 up, but its Q follows the legs: about 0.8 with a 0 ohm source, 2.6 with 5 kohm legs and
-5.3 with 7.5 kohm legs, and with 10 kohm legs it is close to oscillation. The runs behind
+5.3 with 7.5 kohm legs, and with 10 kohm legs it is close to oscillation
+(`benches/blocks/stage1_ac.sp` and `benches/loops.sp` at tt, schematic). The runs behind
 these figures are in the stage-1 design note (`doc/stage1_design.rst`, section "Source
 resistance").
 
