@@ -123,10 +123,9 @@ def run(deck, workdir, name="run", timeout=3600):
     A deck whose options line is one of TRANSIENT_OPTIONS and that stops on 'timestep too
     small' is run again with each later line in turn."""
     lines = deck.splitlines()
-    own = [index for index, line in enumerate(lines) if line.strip() in TRANSIENT_OPTIONS]
-    if not own:
+    index = next((number for number, line in enumerate(lines) if line.strip() in TRANSIENT_OPTIONS), None)
+    if index is None:
         return _run_once(deck, workdir, name, timeout)
-    index = own[0]
     tried = TRANSIENT_OPTIONS[TRANSIENT_OPTIONS.index(lines[index].strip()):]
     for attempt, options in enumerate(tried):
         lines[index] = options

@@ -1,4 +1,4 @@
-"""Stage 1 as a nodal network of ideal elements, with the bridge legs and a single-pole ota1.
+"""Stage 1 as a nodal network of ideal elements, with the bridge legs and a one- or two-pole ota1.
 
 Nodes are referred to the bridge's common mode. The source is the differential input vin,
 applied as plus and minus vin/2 behind each leg. Each element that would go to ground returns
@@ -22,22 +22,22 @@ NODES = 6 + SECTIONS - 1
 
 @dataclasses.dataclass
 class Network:
-    r1: float = 12.2e3          # on-chip input resistor
-    r2: float = 109e3           # plus-input return to MN
-    r3: float = 64.6e3          # feedback from the output to X
-    c1: float = 6.9e-12         # shunt, X to MN, untrimmed
-    c2: float = 16.9e-12        # series, X to P, untrimmed
-    k: float = 5.0              # capacitive gain divider
+    r1: float = 10e3            # on-chip input resistor
+    r2: float = 80e3            # plus-input return to MN
+    r3: float = 80e3            # feedback from the output to X
+    c1: float = 8.42e-12        # shunt, X to MN, code 0
+    c2: float = 15.3e-12        # series, X to P, code 0
+    k: float = 7.0              # capacitive gain divider
     cf: float = 4.25e-12        # divider's feedback unit
     rd: float = 3e6             # DC path across the feedback unit
     rd_parasitic: float = 92e-15  # rppd's own capacitance to the substrate, each of six sections
     leg: float = 5e3            # bridge leg, off chip
-    switch: float = 0.25e3      # modulator switch on-resistance
+    switch: float = 0.24e3      # modulator switch on-resistance
     cin: float = 0.0            # ota1's input capacitance, P to M
-    gbw: float = 30e6           # ota1 gain-bandwidth, Hz
+    gbw: float = 43.5e6         # ota1 gain-bandwidth, Hz
     a0: float = 1e5             # ota1 DC gain
     p2: float = math.inf        # ota1's second pole in its stage-1 load, Hz
-    en: float = 10e-9           # ota1 input noise at the chop frequency, V/rtHz
+    en: float = 9.45e-9         # ota1 input noise at the chop frequency, V/rtHz
     temp: float = 27.0          # Celsius
     rscale: float = 1.0         # rppd corner
     cscale: float = 1.0         # cap_cmim corner
