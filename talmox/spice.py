@@ -10,7 +10,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "talmox.limits.toml"
-CONFIG = ROOT / "signoff" / "talmox.toml"
+LIBRARY = ROOT / "signoff" / "library.toml"
 PARENTS = ["stage1", "stage2", "inverter", "talmox"]
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -73,7 +73,7 @@ def header(corner="tt", **overrides):
 
 
 def leaf_cells():
-    with open(CONFIG, "rb") as handle:
+    with open(LIBRARY, "rb") as handle:
         return tomllib.load(handle)["library"]["cells"]
 
 
