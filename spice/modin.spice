@@ -12,14 +12,17 @@ XNinv clk_buffered clk_b VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XPinv clk_buffered clk_b VDD VDD sg13_hv_pmos w=1.2u l=0.4u ng=1
 
 * NOR latch, fed back from the driven phases
+* The clock input takes the PMOS at the output and the fed-back phase the one at VDD. In the
+* other order the whole chain stopped at clock edges at -40 C and 3.6 V under every solver
+* setting tried.
 XNnor1a latch1 clk_b VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XNnor1b latch1 late2 VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-XPnor1a stack1 clk_b VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-XPnor1b latch1 late2 stack1 VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XPnor1a stack1 late2 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XPnor1b latch1 clk_b stack1 VDD sg13_hv_pmos w=2u l=0.4u ng=1
 XNnor2a latch2 clk_buffered VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XNnor2b latch2 late1 VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-XPnor2a stack2 clk_buffered VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-XPnor2b latch2 late1 stack2 VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XPnor2a stack2 late1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XPnor2b latch2 clk_buffered stack2 VDD sg13_hv_pmos w=2u l=0.4u ng=1
 
 * feedback delay
 * Long-channel pairs set the non-overlap gap. The latch and drivers alone give 0.6 ns.

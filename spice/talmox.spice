@@ -23,6 +23,11 @@ XDEMOD FB2 FB3 DP DN P1 P1B P2 P2B VDD VSS demod
 XLPF DP DN OUTP OUTN VSS lpf
 
 * wire estimates between blocks
+* The input and clock nets need theirs too. Without them INP is held only by the switches'
+* junctions, and the transient stopped at clock edges at -40 C and 3.6 V.
+Cw_INP INP VSS 20f
+Cw_INN INN VSS 20f
+Cw_CLK CLK VSS 20f
 Cw_MP MP VSS 20f
 Cw_MN MN VSS 20f
 Cw_S1 FB1 VSS 15f

@@ -22,10 +22,23 @@ def deck(title, corner, body, temp=None, vdd=None, code=8, vdc=0.0, tstep=-1.0, 
         f"XTEST VDD 0 INP INN CLK IREF TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN AC tester code={code} "
         f"vdc={vdc} tstep={tstep} vac1={vac1} f1={f1} vac2={vac2} f2={f2} leg={leg} hold={hold} fchop={CHOP}",
         "XDUT VDD 0 INP INN CLK IREF TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN talmox",
+        latch_start("xdut.xcore.xmodin", hold),
         body,
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def latch_start(modin, hold):
+    """Nodesets for modin's non-overlap latch in the phase the clock starts in (P1 when held
+    high, else P2, since the clock pulse starts low).
+
+    At -40 C and 3.3 V or more the operating point does not find the latch's state from the
+    default start and falls back to a transient one, which leaves the chain off its operating
+    point by up to 14 mV at MP."""
+    first, second = ("{vdd}", "0") if hold else ("0", "{vdd}")
+    return (f".nodeset v({modin}.latch1)={first} v({modin}.late1)={first} "
+            f"v({modin}.latch2)={second} v({modin}.late2)={second}")
 
 
 def transient(stop, nodes, datafile, step=10e-9, maxstep=50e-9, reltol=1e-3):
