@@ -52,6 +52,11 @@ def main():
     folded = measure.fold(frequencies, density ** 2, bench.CHOP, baseband)
     input_density = measure.band_mean_density(baseband, folded / gain ** 2, 100.0, 5e3)
     print(f"vn_in_nv = {input_density * 1e9:.2f}")
+
+    # fundamental alone, so the harmonics' part shows in every run
+    fundamental = measure.fold(frequencies, density ** 2, bench.CHOP, baseband, harmonics=1)
+    fundamental_density = measure.band_mean_density(baseband, fundamental / gain ** 2, 100.0, 5e3)
+    print(f"vn_fundamental_nv = {fundamental_density * 1e9:.2f}")
     print("vn_in_nv is an estimate: .noise with the chopper held in phase 1, folded from the odd "
           "harmonics to first order, over the demodulated gain of the same run", file=sys.stderr)
 
