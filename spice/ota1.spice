@@ -30,9 +30,4 @@ XM7 OUT VBP VDD VDD sg13_hv_pmos w=100u l=2u ng=10
 * Miller compensation, 1.35 pF with a 15 kohm nulling resistor
 XRZ X Z VSS rppd w=0.5u l=29u b=0
 XCC Z OUT cap_cmim w=30u l=30u
-
-Cw_TAIL TAIL VSS 5f
-Cw_X X VSS 5f
-Cw_D2 D2 VSS 3f
-Cw_Z Z VSS 1f
 .ends ota1
