@@ -68,18 +68,4 @@ XDp2a INP P2B INP VSS sg13_hv_nmos w=8u l=0.45u ng=1
 XDp2b MN P2B MN VSS sg13_hv_nmos w=8u l=0.45u ng=1
 XDn2a INN P2B INN VSS sg13_hv_nmos w=8u l=0.45u ng=1
 XDn2b MP P2B MP VSS sg13_hv_nmos w=8u l=0.45u ng=1
-
-* wire loads
-Cw_clk_b clk_b VSS 2f
-Cw_clk_buffered clk_buffered VSS 2f
-Cw_stack1 stack1 VSS 1f
-Cw_stack2 stack2 VSS 1f
-Cw_latch1 latch1 VSS 3f
-Cw_latch2 latch2 VSS 3f
-Cw_drive1 drive1 VSS 2f
-Cw_drive2 drive2 VSS 2f
-Cw_early1 early1 VSS 1f
-Cw_early2 early2 VSS 1f
-Cw_late1 late1 VSS 2f
-Cw_late2 late2 VSS 2f
 .ends modin
