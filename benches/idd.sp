@@ -1,6 +1,13 @@
 idd: mean supply current over whole chop periods
 
 .include benches/fixture.spice
+.include spice/modin.spice
+.include spice/ota1.spice
+.include spice/trimbank.spice
+.include spice/ota2.spice
+.include spice/demod.spice
+.include spice/lpf.spice
+.include spice/bias.spice
 .include spice/stage1.spice
 .include spice/stage2.spice
 .include spice/inverter.spice

@@ -2,17 +2,24 @@ loops: loop gain of stage 1, stage 2 and the inverter in place, bridge attached
 
 * Each loop is opened at its OTA output by a series source (OA to FB) and a shunt current
 * source into FB. The chopper is held in phase 1 so the operating point is static.
+* Stage 1 is run at trim codes 0, 15 and 7, since the trim moves both of its capacitors by
+* up to 1.56 times; stage 2 and the inverter at code 7.
 .include benches/fixture.spice
 .include spice/stage1.spice
 .include spice/stage2.spice
 .include spice/inverter.spice
 .include spice/talmox.spice
 
-.param leg=5k
+.param leg=5k code=7
 VDD VDD 0 {vdd}
 VAC AC 0 dc 0
-XTEST VDD 0 INP INN CLK IREF TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN AC tester code=7 hold=1 leg={leg}
+XTEST VDD 0 INP INN CLK IREF TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN AC tester code={code} hold=1 leg={leg}
 XDUT VDD 0 INP INN CLK IREF TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN OA1 FB1 OA2 FB2 OA3 FB3 talmox_loop
+
+* Start modin's latch in phase 1. Without it the operating point at -40 C fails gmin and
+* source stepping, falls back to a transient one and leaves the latch and the loops off
+* their bias.
+.nodeset v(xdut.xmodin.latch1)={vdd} v(xdut.xmodin.late1)={vdd} v(xdut.xmodin.latch2)=0 v(xdut.xmodin.late2)=0
 
 VPROBE1 OA1 FB1 dc 0 ac 0
 IPROBE1 0 FB1 dc 0 ac 0
@@ -24,14 +31,40 @@ IPROBE3 0 FB3 dc 0 ac 0
 .control
 set num_threads=1
 
-* stage 1
+* stage 1 at code 0
+alterparam code=0
+reset
 alter vprobe1 acmag=1
 ac dec 40 10 1g
-wrdata loop1_voltage.dat v(oa1) v(fb1)
+wrdata loop1_voltage_code00.dat v(oa1) v(fb1)
 alter vprobe1 acmag=0
 alter iprobe1 acmag=1
 ac dec 40 10 1g
-wrdata loop1_current.dat i(vprobe1)
+wrdata loop1_current_code00.dat i(vprobe1)
+alter iprobe1 acmag=0
+
+* stage 1 at code 15
+alterparam code=15
+reset
+alter vprobe1 acmag=1
+ac dec 40 10 1g
+wrdata loop1_voltage_code15.dat v(oa1) v(fb1)
+alter vprobe1 acmag=0
+alter iprobe1 acmag=1
+ac dec 40 10 1g
+wrdata loop1_current_code15.dat i(vprobe1)
+alter iprobe1 acmag=0
+
+* stage 1 at code 7
+alterparam code=7
+reset
+alter vprobe1 acmag=1
+ac dec 40 10 1g
+wrdata loop1_voltage_code07.dat v(oa1) v(fb1)
+alter vprobe1 acmag=0
+alter iprobe1 acmag=1
+ac dec 40 10 1g
+wrdata loop1_current_code07.dat i(vprobe1)
 alter iprobe1 acmag=0
 
 * stage 2

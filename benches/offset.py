@@ -15,9 +15,14 @@ from talmox import chain  # noqa: E402
 
 TYPICAL_CODE = 7
 
+# The row runs 30 samples in two configurations, so each sample is kept short. Against a
+# 100 uV limit, 100 us of settling and reltol 1e-3 cost under 0.02 uV (see the offset note).
+SETTLE = 100e-6
+RELTOL = 1e-3
+
 
 def main():
-    output, gain = chain.stepped_output(TYPICAL_CODE, name="offset")
+    output, gain = chain.stepped_output(TYPICAL_CODE, name="offset", settle=SETTLE, reltol=RELTOL)
     if not gain > 0:
         raise ValueError(f"gain {gain:.4g} is not positive")
     print(f"offset_code = {TYPICAL_CODE}")

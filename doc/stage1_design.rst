@@ -127,6 +127,69 @@ ss      wcs   wcs      3    207.2   2.32 28.9 -0.89
 G1 stays within 1.5 dB of typical at every R and C corner. The codes run from 3 to 14,
 so one code is left at each end.
 
+Gain at the crossings
+---------------------
+
+The sign-off corners pair hot with low R and C and cold with high R and C. The crossings
+configuration adds the other pairs, and there the chain at first missed the gain row at
+125 C with wcs rppd and cap_cmim. High rppd lowers Q after trim (about -0.9 dB), and from
+27 C to 125 C the chain loses another 1.35 dB. About half of that is detuning, because the
+centre moves from 207.8 to 197.4 kHz (rppd's temperature coefficient and ota1's bandwidth).
+The other half is a loss of Q, because ota1's gain under R3 collapses at 125 C (see the
+note on stage 1's gain at 125 C).
+
+The attempts, each run with the chain bench at the crossing corners (schematic, gain at
+1 kHz in dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ff, wcs, 125 C, 2.7 V
+     - ss, wcs, 125 C, 2.7 V
+     - ss, bcs, -40 C, 3.6 V
+     - Result
+   * - none
+     - 37.63
+     - 37.97
+     - 41.23
+     - misses at 125 C
+   * - R3 raised by 25%, to lighten ota1's load
+     - Q 1.16, G1 15.0 (``stage1_ac.sp``, code 3, against Q 2.30, G1 28.7)
+     -
+     -
+     - the hot loss drops to 0.34 dB, but the filter must be solved again at a far lower
+       G1, which the noise row cannot afford
+   * - G2 from 1.94 to 2.07 (XRF 626u)
+     - 38.20
+     - not run
+     - 41.80
+     - meets by 0.2 dB at both ends and leaves the cause in place
+   * - ota1's mirror twice as wide (M3, M4 at w = 16u, ng = 4), on a copy of the project
+     - 38.31
+     - 38.28
+     - 41.22
+     - meets, 0.3 dB above the limit
+   * - the mirror change and G2 from 1.94 to 2.00 (XRF 582u), on a copy of the project
+     - 38.56
+     - 38.53
+     - 41.47
+     - meets by 0.5 dB at both ends
+
+With the mirror change and G2 at 2.00 the sign-off corners gave 40.23 dB at tt, 39.59 dB at
+slow_cold and 40.66 dB at fast_hot (chain bench, copy of the project, schematic). The noise
+bench at fast_hot read 46.79 nV/rtHz, against 47.38 without the change. ota1's own share
+rose from 21.2 to 21.6 nV/rtHz, and the bias block's share fell from 5.4 to 2.0 nV/rtHz.
+The least phase margin of ota1's loop over codes 0, 7
+and 15 fell by 2 to 7 deg, to 57.5 deg at ss, bcs, -40 C, 3.6 V and 59.7 deg at fast_hot
+(loops bench, schematic). The chain at ff, -40 C, 3.6 V had no operating point when these
+runs were made and is not in the table.
+
+With modin and ota1 drawn and extracted, and no change above applied, ``signoff run
+signoff/crossings.toml`` gave 37.66 and 37.98 dB at 125 C with wcs passives, 41.21 dB at ss,
+bcs, -40 C, 3.6 V and 39.01 dB at ff, wcs, -40 C, 3.6 V. Its other rows were met, the least
+stage-1 margin being 57.2 deg at ss, bcs, -40 C, 3.6 V.
+
 Source resistance
 -----------------
 

@@ -30,8 +30,9 @@ def main():
     out = pathlib.Path(args.out or f"build/sim/{deck.stem}/{args.corner}")
     out.mkdir(parents=True, exist_ok=True)
 
-    leaves = [spice.ROOT / "spice" / f"{cell}.spice" for cell in spice.leaf_cells()]
-    blocks = "\n".join(f".include {path}" for path in leaves if path.is_file())
+    # leaves the deck does not include itself
+    blocks = "\n".join(f".include {spice.ROOT / 'spice' / leaf}.spice" for leaf in spice.LEAVES
+                       if f"spice/{leaf}.spice" not in body)
     overrides = []
     if args.temp is not None:
         overrides.append(f".temp {args.temp}")

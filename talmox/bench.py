@@ -15,7 +15,7 @@ def deck(title, corner, body, temp=None, vdd=None, code=8, vdc=0.0, tstep=-1.0, 
     if vdd is not None:
         lines.append(f".param vdd={vdd}")
     lines += [
-        spice.netlist(workdir),
+        spice.netlist(),
         f".include {FIXTURE}",
         "VDD VDD 0 {vdd}",
         "VAC AC 0 dc 0 ac 1",

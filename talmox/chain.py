@@ -52,16 +52,16 @@ def transient_gains(code, vdc, vac1=0.0, vac2=0.0, window=1e-3, vdd=None, name="
     return result
 
 
-def stepped_output(code, vdd=None, vdc=1e-3, name="step"):
+def stepped_output(code, vdd=None, vdc=1e-3, name="step", settle=SETTLE, reltol=1e-4):
     """Output with zero input, then the gain from a step of vdc, in one transient."""
     periods = 20
-    first = SETTLE
+    first = settle
     step = first + periods / bench.CHOP + 5e-6
-    second = step + SETTLE
+    second = step + settle
     stop = second + periods / bench.CHOP
     workdir = folder(name)
     deck = bench.deck(f"chain step {name}", corner(), code=code, vdc=vdc, tstep=step, vdd=vdd,
-                      workdir=workdir, body=bench.transient(stop, ["outp", "outn"], "out.dat", reltol=1e-4))
+                      workdir=workdir, body=bench.transient(stop, ["outp", "outn"], "out.dat", reltol=reltol))
     run = spice.run(deck, workdir)
     times, outp, outn = (np.array(column) for column in zip(*spice.read_wrdata(run / "out.dat", 3)))
     output = outp - outn

@@ -172,3 +172,14 @@ def phase_margin(frequencies, loop_gain):
         results.append((180.0 + at_phase, at_frequency))
     margin, frequency = min(results)
     return float(margin), float(frequency)
+
+
+def least_margin(margins):
+    """Key and value of the smallest phase margin in a mapping such as {code: degrees}."""
+    if not margins:
+        raise MeasurementError("no phase margins to compare")
+    for key, value in margins.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasurementError(f"phase margin {value!r} at {key!r} is not a finite number")
+    key = min(margins, key=lambda item: margins[item])
+    return key, float(margins[key])

@@ -10,7 +10,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "talmox.limits.toml"
-LIBRARY = ROOT / "signoff" / "library.toml"
+LEAVES = ["modin", "ota1", "trimbank", "ota2", "demod", "lpf", "bias"]
 PARENTS = ["stage1", "stage2", "inverter", "talmox"]
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -32,8 +32,16 @@ class SimulationError(RuntimeError):
 
 
 def corners():
-    with open(LIMITS, "rb") as handle:
-        return {entry["name"]: entry for entry in tomllib.load(handle)["corner"]}
+    """Sign-off corners from the locked limits, then the crossing corners of the project's own
+    configuration, so that a crossing can be named locally as well as under signoff."""
+    found = {}
+    for path in (LIMITS, ROOT / "signoff" / "crossings.toml"):
+        with open(path, "rb") as handle:
+            for entry in tomllib.load(handle)["corner"]:
+                if entry["name"] in found:
+                    raise SimulationError(f"{path.name}: corner {entry['name']} is named twice")
+                found[entry["name"]] = entry
+    return found
 
 
 def models_dir():
@@ -72,22 +80,23 @@ def header(corner="tt", **overrides):
     return "\n".join(lines)
 
 
-def leaf_cells():
-    with open(LIBRARY, "rb") as handle:
-        return tomllib.load(handle)["library"]["cells"]
+def netlist():
+    """Include lines for every block: the netlist signoff gives, the schematic of each leaf
+    that it does not define, then the parents.
 
-
-def netlist(workdir):
-    """Include lines for every block: the leaves signoff gives (or ours), then the parents."""
+    A configuration of one drawn block gives only that block's extraction, and the rest of
+    the chain is simulated from its schematics."""
     given = os.environ.get("SIGNOFF_NETLIST")
+    lines = []
+    defined = set()
     if given:
-        lines = [f".include {given}"]
-    else:
-        pathlib.Path(workdir).mkdir(parents=True, exist_ok=True)
-        cells = pathlib.Path(workdir).resolve() / "cells.spice"
-        cells.write_text("".join((ROOT / "spice" / f"{cell}.spice").read_text() + "\n"
-                                 for cell in leaf_cells()))
-        lines = [f".include {cells}"]
+        path = pathlib.Path(given)
+        if not path.is_file():
+            raise SimulationError(f"SIGNOFF_NETLIST names no file: {given}")
+        defined = {match.group(1).lower() for match in
+                   re.finditer(r"^\s*\.subckt\s+(\S+)", path.read_text(), re.IGNORECASE | re.MULTILINE)}
+        lines.append(f".include {path}")
+    lines += [f".include {ROOT / 'spice' / leaf}.spice" for leaf in LEAVES if leaf not in defined]
     lines += [f".include {ROOT / 'spice' / parent}.spice" for parent in PARENTS]
     return "\n".join(lines)
 

@@ -134,3 +134,20 @@ def test_loop_gain_of_a_loaded_loop_in_ngspice(tmp_path):
     margin, crossing = measure.phase_margin(frequencies, result)
     assert 90 < margin < 180
     assert 1e6 < crossing < 3e6
+
+
+def test_least_margin_known_answer():
+    assert measure.least_margin({0: 64.2, 7: 66.3, 15: 70.1}) == (0, 64.2)
+
+
+@pytest.mark.parametrize("margins", [{0: 48.0, 7: 66.3, 15: 70.1}, {0: 70.1, 7: 66.3, 15: 48.0}])
+def test_least_margin_in_both_orders(margins):
+    code, margin = measure.least_margin(margins)
+    assert margin == 48.0
+    assert margins[code] == 48.0
+
+
+@pytest.mark.parametrize("margins", [{}, {0: 60.0, 7: math.nan}, {0: 60.0, 15: "66.3"}, {7: None}])
+def test_least_margin_garbled_fails(margins):
+    with pytest.raises(measure.MeasurementError):
+        measure.least_margin(margins)

@@ -12,3 +12,26 @@ mismatch sample with that sample's seed in the header. It uses the same zero-the
 transient as the supply bench (``talmox.chain.stepped_output``) at the fixed code 7, and
 its runs go through the retry list of ``talmox/spice.py``. With 30 samples at tt it read
 mean plus and minus 3 sigma within 0.11 uV, and a gain of 98.6 to 102.3 (schematic).
+
+Run time
+--------
+
+With modin and ota1 drawn, the offset row runs in two configurations (the whole chain and
+modin's own), 30 samples each. A sample with the extracted modin took 5.3 minutes at
+reltol 1e-4 with 200 us of settling before each window, so the two rows alone came to
+about 320 CPU-minutes, more than CI's 30 minutes on 8 cores allow. The noise floor of
+the bench was measured on the nominal part at tt (schematic, ``chain.stepped_output`` at
+code 7, no mismatch):
+
+======== ====== ========== ===== ======
+Settling reltol Offset, uV Gain  CPU, s
+======== ====== ========== ===== ======
+200 us   1e-4   0.0032     100.22 138
+100 us   1e-4   0.0066     100.18 106
+200 us   1e-3   0.0116     100.22 81
+100 us   1e-3   0.0160     100.19 55
+======== ====== ========== ===== ======
+
+The offset bench now settles for 100 us and runs at reltol 1e-3. Its floor of 0.016 uV is
+0.02% of the specification's 100 uV, and the gain moves by 0.04%. The supply bench keeps
+200 us and reltol 1e-4, because its figure is a difference of two runs.
