@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONDONTWRITEBYTECODE = 1
 
-.PHONY: all chain trim gmid tests test signoff loops-zero-source clean
+.PHONY: all chain trim gmid layout rules pictures tests test signoff loops-zero-source clean
 
 all: chain
 
@@ -15,13 +15,25 @@ trim:
 gmid:
 	$(PYTHON) scripts/gmid.py
 
+BLOCKS = modin ota1
+
+layout:
+	for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
+
+rules: layout
+	$(PYTHON) layout/rules.py $(BLOCKS:%=build/gds/%.gds)
+
+pictures: layout
+	$(PYTHON) scripts/layout_png.py $(BLOCKS)
+
 tests:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run signoff/talmox.toml
+# Every configuration in signoff/, run side by side on the machine's cores.
+signoff: layout
+	$(PYTHON) scripts/signoff_all.py
 
-test: tests signoff
+test: tests rules signoff
 
 # Stage 1 must stay stable with a 0 ohm source (1 mohm here, since ngspice refuses 0).
 loops-zero-source:

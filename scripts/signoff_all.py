@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Run signoff on every configuration in signoff/ at once, each on its share of the cores,
+and print each run's whole output with its wall time."""
+
+import os
+import pathlib
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# Shares of the cores, by the CPU time each run took in CI. A configuration not named here
+# gets one share.
+SHARES = {"talmox": 4, "crossings": 3, "modin": 2, "ota1": 1}
+
+
+def configurations():
+    return sorted(path for path in (ROOT / "signoff").glob("*.toml")
+                  if not path.name.endswith(".limits.toml") and path.name != "library.toml")
+
+
+def main():
+    found = configurations()
+    if not found:
+        print("no configuration in signoff/", file=sys.stderr)
+        return 1
+    cores = os.cpu_count() or 1
+    shares = {path: SHARES.get(path.stem, 1) for path in found}
+    total = sum(shares.values())
+    logs = ROOT / "build" / "signoff-logs"
+    logs.mkdir(parents=True, exist_ok=True)
+
+    start = time.monotonic()
+    running = {}
+    for path, share in shares.items():
+        jobs = max(1, round(cores * share / total))
+        log = open(logs / f"{path.stem}.log", "w")
+        process = subprocess.Popen(["signoff", "run", str(path.relative_to(ROOT)), "-j", str(jobs)],
+                                   cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        running[path.stem] = (process, log, jobs)
+
+    finished = {}
+    while len(finished) < len(running):
+        for name, (process, log, jobs) in running.items():
+            if name not in finished and process.poll() is not None:
+                log.close()
+                finished[name] = (process.returncode, (time.monotonic() - start) / 60)
+        time.sleep(2)
+
+    failed = []
+    for name, (code, minutes) in sorted(finished.items(), key=lambda item: item[1][1]):
+        jobs = running[name][2]
+        print(f"==== signoff run signoff/{name}.toml -j {jobs}: exit {code}, {minutes:.1f} minutes wall")
+        print((logs / f"{name}.log").read_text(), end="", flush=True)
+        if code != 0:
+            failed.append(name)
+
+    print(f"all configurations: {(time.monotonic() - start) / 60:.1f} minutes wall")
+    if failed:
+        print(f"failed: {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
