@@ -14,7 +14,7 @@ OUTPUT = pcells.ROOT / "build" / "gds" / "ota1.gds"
 # device sizes in um, as in the schematic
 PAIR = {"w": 120, "l": 1, "ng": 12}     # XM1A..D and XM2A..D, each
 TAIL = {"w": 380, "l": 2, "ng": 38}     # XMT
-MIRROR = {"w": 8, "l": 8, "ng": 2}      # XM3 and XM4, each
+MIRROR = {"w": 16, "l": 8, "ng": 4}     # XM3 and XM4, each
 DRIVER = {"w": 36, "l": 1, "ng": 4}     # XM6
 LOAD = {"w": 100, "l": 2, "ng": 10}     # XM7
 NULLING = {"w": 0.5, "l": 29}           # XRZ
@@ -280,7 +280,8 @@ for index, kind in enumerate(pattern):
 strap(LEFT_D2, d2_bus[0], buses["high"]["D2"][1], [d2_bus, buses["low"]["D2"], buses["high"]["D2"]])
 strap(RIGHT_X, x_bus[0], buses["high"]["X"][1], [x_bus, buses["low"]["X"], buses["high"]["X"]])
 
-xm6 = Placed(driver, MIRROR_X + units * pitch + 3.0, NMOS_Y)
+# right of the X strap, so their vias down to the X bus stay apart
+xm6 = Placed(driver, max(MIRROR_X + units * pitch + 3.0, RIGHT_X + 2.3), NMOS_Y)
 out_bus = xm6.band(0.35, 0.95)
 box("Metal2", xm6.x, out_bus[0], xm6.x1 + 2.0, out_bus[1])
 for strip in range(len(xm6.strips)):
@@ -302,7 +303,7 @@ pin("VSS", 1, rail_x0 + 0.1, RAIL, rail_x0 + 1.1, RAIL + 1.0)
 box("ThickGateOx", MIRROR_X - 0.7, NMOS_Y - 0.8, xm6.x1 + 0.7, WELL_Y)
 
 # nulling resistor from X up to Z, and the Miller cap with OUT on its bottom plate
-rz_x = RIGHT_TAIL + 3.5
+rz_x = max(RIGHT_TAIL + 3.5, xm6.x1 + 2.5)
 rz_y = NMOS_Y + 2.0
 top.add(gdstk.Reference(kit_cell("rppd", w=um(NULLING["w"]), l=um(NULLING["l"]), b="0"), (rz_x, rz_y)))
 box("Metal2", MIRROR_X, x_bus[0], rz_x + 0.55, x_bus[1])

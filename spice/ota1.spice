@@ -17,11 +17,12 @@ XM2B D2 MINUS TAIL TAIL sg13_hv_pmos w=120u l=1u ng=12
 XM2C D2 MINUS TAIL TAIL sg13_hv_pmos w=120u l=1u ng=12
 XM2D D2 MINUS TAIL TAIL sg13_hv_pmos w=120u l=1u ng=12
 
-* mirror load (gm/ID 5, L 8u)
-* The mirror is kept weak and long so that its thermal and 1/f noise add little to the
-* pair's. Its drain sits about 0.5 V above X, which the 8u length tolerates.
-XM3 D2 D2 VSS VSS sg13_hv_nmos w=8u l=8u ng=2
-XM4 X D2 VSS VSS sg13_hv_nmos w=8u l=8u ng=2
+* mirror load (gm/ID 8, L 8u)
+* Long so that its thermal and 1/f noise add little to the pair's. At w=8u its gate sat
+* 0.7 V above X at 125 C, M4 left saturation, and under stage 1's 80 kohm load the lost
+* gain cost the band-pass its Q. The doubled width drops the gate to 0.97 V.
+XM3 D2 D2 VSS VSS sg13_hv_nmos w=16u l=8u ng=4
+XM4 X D2 VSS VSS sg13_hv_nmos w=16u l=8u ng=4
 
 * output stage, 10 units of load (gm/ID 18 for M6, L 1u)
 XM6 OUT X VSS VSS sg13_hv_nmos w=36u l=1u ng=4

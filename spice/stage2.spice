@@ -5,7 +5,7 @@ XOTA IN G OA VBP VDD VSS ota2
 
 * feedback, G2 = 1 + l(XRF)/l(XRG)
 * G2 follows stage 1's gain. Change only l of XRF, by 584u per unit of G2 - 1.
-XRF FB G VSS rppd w=0.5u l=549u b=0
+XRF FB G VSS rppd w=0.5u l=582u b=0
 XRG G C VSS rppd w=0.5u l=584u b=0
 
 * coupling to VSS, 33 pF with 300 kohm puts the corner at 16 kHz
