@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONDONTWRITEBYTECODE = 1
 
-.PHONY: all chain trim gmid layout rules pictures tests test signoff loops-zero-source clean
+.PHONY: all chain trim gmid layout extract rules pictures tests test signoff loops-zero-source clean
 
 all: chain
 
@@ -20,6 +20,15 @@ BLOCKS = modin ota1
 layout:
 	for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
 
+# Magic's netlist of each drawn block, from signoff, with its parallel fingers merged
+extract: layout
+	for block in $(BLOCKS); do \
+		signoff extract layout/extract.toml $$block > build/extracted-$$block.log 2>&1 \
+			|| { cat build/extracted-$$block.log; exit 1; }; \
+		$(PYTHON) layout/fingers.py build/extracted/$$block.spice \
+			build/extracted/$$block.merged.spice || exit 1; \
+	done
+
 rules: layout
 	$(PYTHON) layout/rules.py $(BLOCKS:%=build/gds/%.gds)
 
@@ -30,7 +39,7 @@ tests:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, run side by side on the machine's cores.
-signoff: layout
+signoff: extract
 	$(PYTHON) scripts/signoff_all.py
 
 test: tests rules signoff

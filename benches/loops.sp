@@ -5,6 +5,13 @@ loops: loop gain of stage 1, stage 2 and the inverter in place, bridge attached
 * Stage 1 is run at trim codes 0, 15 and 7, since the trim moves both of its capacitors by
 * up to 1.56 times; stage 2 and the inverter at code 7.
 .include benches/fixture.spice
+.include spice/modin.spice
+.include spice/ota1.spice
+.include spice/trimbank.spice
+.include spice/ota2.spice
+.include spice/demod.spice
+.include spice/lpf.spice
+.include spice/bias.spice
 .include spice/stage1.spice
 .include spice/stage2.spice
 .include spice/inverter.spice

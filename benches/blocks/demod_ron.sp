@@ -12,6 +12,9 @@ Vclk clk_source 0 {vdd}
 Rclk clk_source clk 1k
 Xmodin inp inn mp mn clk p1 p1b p2 p2b vdd 0 modin
 
+* start modin's latch in P1, which the operating point at -40 C and 3.6 V does not find
+.nodeset v(xmodin.latch1)={vdd} v(xmodin.late1)={vdd} v(xmodin.latch2)=0 v(xmodin.late2)=0
+
 * carriers held at the swing's ends
 Vlevel swing 0 0
 Ecarrier_a a bridge swing 0 1
@@ -45,5 +48,9 @@ let worst_p2 = max(vecmax(ron_a_p2), vecmax(ron_b_p2))
 let best_p2 = min(vecmin(ron_a_p2), vecmin(ron_b_p2))
 echo "ron_p2_max_ohm = $&worst_p2"
 echo "ron_p2_min_ohm = $&best_p2"
+if best_p1 <= 0 or best_p2 <= 0
+  echo "ron_error = 1"
+  quit 1
+end
 .endc
 .end

@@ -14,6 +14,9 @@ Vclk clk_source 0 {vdd}
 Rclk clk_source clk 1k
 
 Xmodin inp inn mp mn clk p1 p1b p2 p2b vdd 0 modin
+
+* start modin's latch in P1, which the operating point at -40 C and 3.6 V does not find
+.nodeset v(xmodin.latch1)={vdd} v(xmodin.late1)={vdd} v(xmodin.latch2)=0 v(xmodin.late2)=0
 Xdemod bridge bridge outp outn p1 p1b p2 p2b vdd 0 demod
 Rout_p outp 0 1g
 Rout_n outn 0 1g
@@ -40,6 +43,11 @@ if op1.phase_p1 < 1 or phase_p2 < 1
 end
 let ron_max_ohm = max(max(op1.ron_p1, op1.ron_n1), max(ron_p2, ron_n2))
 let ron_min_ohm = min(min(op1.ron_p1, op1.ron_n1), min(ron_p2, ron_n2))
+* a transient operating point can leave a switch reading negative
+if ron_min_ohm <= 0
+  echo "ron_error = 1"
+  quit 1
+end
 echo "ron_p1_ohm = $&op1.ron_p1"
 echo "ron_n1_ohm = $&op1.ron_n1"
 echo "ron_p2_ohm = $&ron_p2"
