@@ -4,7 +4,8 @@ Design review of the plan
 The plan was reviewed twice before design work, by readers who had only the specification
 and the plan. They worked concrete cases through it by hand and reported the faults below,
 each with the case that fails. The first table is the first review (D1 to D9), the second
-the later cases (R1 to R4). "Covered by" names the sign-off row, bench or run that shows the
+the later cases (R1 to R4), and the third the review of the crossings and the drawn core
+(L1 to L7). "Covered by" names the sign-off row, bench or run that shows the
 fix; where that run has not been made yet, the row says so.
 
 First review
@@ -116,3 +117,67 @@ Later cases
        input by 1 mV after the zero-input window, so each sample's offset is divided by
        its own gain at that code.
      - offset at tt, 30 samples (offset_gain printed beside offset_uv).
+
+Crossings and the drawn core
+----------------------------
+
+The chain was run at crossings of the specification's ranges that the sign-off corners
+leave out, and the plan for the drawn core was read again with the changed configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1. Trimmed at 27 C and 3.3 V, the chain gave 37.63 dB at 1 kHz at ff with wcs rppd
+       and cap_cmim, 125 C, 2.7 V, and 37.96 dB at ss with the same passives. The sign-off
+       corners pair hot with bcs passives, so CI never ran it.
+     - serious
+     - At 125 C the mirror of ota1 left saturation (X at 0.51 V, its gate at 1.19 V), and
+       under stage 1's 80 kohm load ota1's gain fell from 75 to 54 dB, which cost Q and
+       G1. The mirror is now twice as wide, and G2 rose from 1.94 to 2.00 to centre the
+       spread. Attempts in the stage-1 design note, section "Gain at the crossings".
+     - crossings.toml, chain at ff and ss with wcs, 125 C, 2.7 V, and at ss with bcs,
+       -40 C, 3.6 V.
+   * - L2. At ff, -40 C, 3.6 V the held operating point was not found and the chain
+       transient stopped at a clock edge under all five solver settings. tt at -40 C and
+       3.6 V stopped the same way.
+     - serious
+     - The NOR latch's clock input moved to the output-side PMOS, 20 fF wire loads on INP,
+       INN and CLK, and nodesets for the latch's starting phase in every deck. Runs and
+       the cause as far as it was found are in the note on stopped transients at -40 C.
+     - crossings.toml, chain and loops at ff, wcs, -40 C, 3.6 V.
+   * - L3. The noise levers left (band limit, VBP1 filter, 4 uA more in ota1) reach about
+       45 nV/rtHz at fast_hot, not 40.
+     - serious
+     - The cut must come from R1, R2, R3 and K, ranked by the model first. The row stays
+       pending. The noise bench prints the fundamental's share (vn_fundamental_nv) beside
+       the total.
+     - noise at every corner; the model's noise table (not built yet).
+   * - L4. With the layout keys in talmox.toml only, the crossings would simulate modin and
+       ota1 from their schematics without wire loads.
+     - serious
+     - Each drawn block's layout and extracted netlist are in signoff/library.toml, which
+       every configuration includes. The whole-chain configurations list all seven leaves,
+       and a drawn block's entry there gives it its extraction.
+     - Every configuration's report names modin and ota1 as extracted.
+   * - L5. Stability was judged at code 7 only, while the corners trim to codes 3 to 14.
+     - serious
+     - pm_stage1_deg is the least margin over codes 0, 7 and 15, each printed.
+     - loops at every corner and crossing; tests/test_loops.py.
+   * - L6. Four configurations and their faults run one after another exceed 30 minutes.
+     - serious
+     - The configurations run side by side, each on a share of the cores
+       (scripts/signoff_all.py). Magic writes every finger as a device, which made
+       transients three times slower, so the drawn blocks are simulated with their
+       parallel fingers merged back (layout/fingers.py). The offset bench settles for
+       100 us at reltol 1e-3. The layout fault is caught by LVS.
+     - CI prints each configuration's wall time.
+   * - L7. A nearest-edge distance passes a 30 um N+ strip tied at one end.
+     - serious
+     - layout/rules.py grows the ties until they cover every part of the N+ area outside
+       the n-wells and reports 20 um less that growth.
+     - tests/test_rules.py, a strip tied at one end (-10 um) and at both ends (+5 um).
