@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Run signoff on every configuration in signoff/ at once, each on its share of the cores,
-and print each run's whole output with its wall time."""
+"""Run signoff on every configuration in signoff/ at once, and print each run's whole output
+with its wall time."""
 
 import os
 import pathlib
@@ -10,9 +10,10 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# Shares of the cores, by the CPU time each run took in CI. A configuration not named here
-# gets one share.
-SHARES = {"talmox": 4, "crossings": 3, "modin": 2, "ota1": 1}
+# Parallel jobs of each run. talmox took about 75 CPU-minutes, crossings and modin about 25
+# each (one job a corner or sample) and ota1 one. Together they ask for a few more jobs than
+# there are cores, so that no run waits behind another's tail.
+JOBS = {"talmox": 5, "crossings": 4, "modin": 3, "ota1": 1}
 
 
 def configurations():
@@ -26,15 +27,13 @@ def main():
         print("no configuration in signoff/", file=sys.stderr)
         return 1
     cores = os.cpu_count() or 1
-    shares = {path: SHARES.get(path.stem, 1) for path in found}
-    total = sum(shares.values())
     logs = ROOT / "build" / "signoff-logs"
     logs.mkdir(parents=True, exist_ok=True)
 
     start = time.monotonic()
     running = {}
-    for path, share in shares.items():
-        jobs = max(1, round(cores * share / total))
+    for path in found:
+        jobs = min(JOBS.get(path.stem, 1), cores)
         log = open(logs / f"{path.stem}.log", "w")
         process = subprocess.Popen(["signoff", "run", str(path.relative_to(ROOT)), "-j", str(jobs)],
                                    cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)

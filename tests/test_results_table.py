@@ -68,3 +68,12 @@ def test_missing_row_fails(tmp_path):
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(OSError):
         results_table.table(tmp_path / "absent", pending=CASES / "pending")
+
+
+def test_rows_and_corners_come_from_included_files_too(tmp_path):
+    config = tmp_path / "own.toml"
+    config.write_text('include = ["signoff/talmox.limits.toml"]\n[[corner]]\nname = "own"\n'
+                      '[[spec]]\nname = "own_row"\nfigure = "chain.x"\nmax = 1.0\n')
+    corners, specs = results_table.definition(config)
+    assert [corner["name"] for corner in corners] == ["own", "tt", "slow_cold", "fast_hot"]
+    assert specs[0]["name"] == "own_row" and "gain_1k" in [spec["name"] for spec in specs]
