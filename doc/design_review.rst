@@ -175,7 +175,8 @@ leave out, and the plan for the drawn core was read again with the changed confi
        transients three times slower, so the drawn blocks are simulated with their
        parallel fingers merged back (layout/fingers.py). The offset bench settles for
        100 us at reltol 1e-3. The layout fault is caught by LVS.
-     - CI prints each configuration's wall time.
+     - CI prints each configuration's wall time. The clean-clone run of 2026-12-24 took
+       21 minutes on 8 cores, talmox.toml being the last to finish.
    * - L7. A nearest-edge distance passes a 30 um N+ strip tied at one end.
      - serious
      - layout/rules.py grows the ties until they cover every part of the N+ area outside

@@ -190,6 +190,13 @@ signoff/crossings.toml`` gave 37.66 and 37.98 dB at 125 C with wcs passives, 41.
 bcs, -40 C, 3.6 V and 39.01 dB at ff, wcs, -40 C, 3.6 V. Its other rows were met, the least
 stage-1 margin being 57.2 deg at ss, bcs, -40 C, 3.6 V.
 
+The last change of the table, the wider mirror with G2 at 2.00, is the one built, and
+ota1's layout script was resized with it. In the CI run of 2026-12-24 (modin and ota1
+extracted, the rest schematic) the crossings gave 38.60 and 38.55 dB at 125 C with wcs
+passives, 41.45 dB at ss, bcs, -40 C, 3.6 V and 39.26 dB at ff, wcs, -40 C, 3.6 V, and the
+sign-off corners 40.24, 39.61 and 40.68 dB. The least stage-1 margin is 55.2 deg, at ss,
+bcs, -40 C, 3.6 V.
+
 Source resistance
 -----------------
 

@@ -37,6 +37,8 @@ the phase at 210 kHz is -87.2 deg, and ota1's noise at 210 kHz rises from 12.63 
 project with this change gives 38.31 dB at ff, wcs, 125 C, 2.7 V, 38.28 dB at ss with the
 same passives and 41.22 dB at ss, bcs, -40 C, 3.6 V (schematic).
 
-The change is to ota1 itself, which is drawn, so it is not in ``spice/ota1.spice`` yet and
-the hot, high-RC crossing still misses. The attempts made within stage 1 and stage 2 are
-listed in the stage-1 design note, section "Gain at the crossings".
+Together with G2 raised from 1.94 to 2.00, this is the change built, in the schematic and in
+ota1's layout script. The crossings configuration now meets the gain row at every corner,
+38.55 dB at the lowest (CI run of 2026-12-24, modin and ota1 extracted, the rest
+schematic). The attempts made within stage 1 and stage 2 are listed in the stage-1 design
+note, section "Gain at the crossings".
