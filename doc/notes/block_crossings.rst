@@ -8,7 +8,8 @@ the schematic, run as
 
 ``python3 scripts/sim.py benches/blocks/DECK.sp --corner tt --process P --res R --cap R --temp T --vdd V``
 
-with rppd and cap_cmim at the same corner. ``stage1_ac.sp`` also takes the code that the
+with rppd and cap_cmim at the same corner. These runs were made before ota1's mirror was widened for the
+gain at 125 C (see the note on stage 1's gain at 125 C). ``stage1_ac.sp`` also takes the code that the
 trim finds for that process and passive corner at 27 C and 3.3 V, and the switch
 resistance that ``modin_ron.sp`` gives at the same crossing (``--param code=N --param
 rswitch=R``).
