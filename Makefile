@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONDONTWRITEBYTECODE = 1
 
-.PHONY: all chain trim gmid layout extract rules pictures tests test signoff loops-zero-source clean
+.PHONY: all chain trim model gmid layout extract rules pictures datasheet noise-levers folding-check tests test signoff loops-zero-source clean
 
 all: chain
 
@@ -11,6 +11,10 @@ chain:
 
 trim:
 	$(PYTHON) talmox/trim.py --corner $(CORNER)
+
+# the model bench at one corner: block runs into the model, against the chain's own run
+model:
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/benches/$(CORNER)/model $(PYTHON) benches/model.py
 
 gmid:
 	$(PYTHON) scripts/gmid.py
@@ -34,6 +38,22 @@ rules: layout
 
 pictures: layout
 	$(PYTHON) scripts/layout_png.py $(BLOCKS)
+
+# The datasheet's plots and its table of characteristics, from the drawn blocks' extraction
+# and the last signoff run's figures. RUN names that run in the table's caption.
+datasheet: extract
+	$(PYTHON) scripts/datasheet.py --run "$(RUN)"
+
+# Stage 1's noise levers ranked by the nodal model (no simulation, about 3 minutes)
+noise-levers:
+	$(PYTHON) scripts/noise_levers.py
+
+# The noise bench's folding estimate against a transient with seeded input noise, at
+# fast_hot with the drawn blocks extracted: two seeds side by side, about an hour.
+folding-check: extract
+	mkdir -p build/folding_check
+	cat build/extracted/modin.merged.spice build/extracted/ota1.merged.spice > build/folding_check/drawn.spice
+	SIGNOFF_NETLIST=$(CURDIR)/build/folding_check/drawn.spice $(PYTHON) scripts/folding_check.py --corner fast_hot
 
 tests:
 	$(PYTHON) -m pytest -q tests

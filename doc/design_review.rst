@@ -47,14 +47,15 @@ First review
        all its harmonics reaches stage 2 beside the band-pass output.
      - minor
      - Counted in the gain plan and carried by the model.
-     - chain gain_dc_db at tt; model gain_err_db (model not built yet).
+     - chain gain_dc_db at tt; model gain_err_db at every corner.
    * - D5. A deck with a fixed trim code reads noise and supply shift low at fast_hot,
        because the demodulated gain falls faster than the held-phase transfer.
      - serious
      - noise and supply are command benches that run the trim search for the corner's
        process and refer to the input by the demodulated gain of the same run.
-     - noise and supply at every corner, printing the code used. The check of the folding
-       estimate against a seeded noise transient has not been run yet.
+     - noise and supply at every corner, printing the code used. The folding check against
+       a transient with seeded input noise at fast_hot (``make folding-check``, recorded in
+       the noise levers note): 0.916 of the estimate, 5.3% statistical uncertainty.
    * - D6. Stage 2's gain leg returned to VCM, a high-impedance node, which cost up to 1.6 dB
        and 17 degrees after the band-pass.
      - serious
@@ -156,7 +157,9 @@ leave out, and the plan for the drawn core was read again with the changed confi
      - The cut must come from R1, R2, R3 and K, ranked by the model first. The row stays
        pending. The noise bench prints the fundamental's share (vn_fundamental_nv) beside
        the total.
-     - noise at every corner; the model's noise table (not built yet).
+     - noise at every corner; the levers ranked by the nodal model (``make noise-levers``,
+       noise levers note). No Sallen-Key change within the gain row reaches 40 at fast_hot,
+       and a multiple-feedback band-pass is predicted at 28.0 nV/rtHz.
    * - L4. With the layout keys in talmox.toml only, the crossings would simulate modin and
        ota1 from their schematics without wire loads.
      - serious

@@ -10,10 +10,10 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# Parallel jobs of each run. talmox took about 75 CPU-minutes, crossings and modin about 25
-# each (one job a corner or sample) and ota1 one. Together they ask for a few more jobs than
-# there are cores, so that no run waits behind another's tail.
-JOBS = {"talmox": 5, "crossings": 4, "modin": 3, "ota1": 1}
+# Parallel jobs of each run. talmox takes about 115 CPU-minutes with the model and yield
+# benches and its faults, crossings and modin about 25 each (one job a corner or sample) and
+# ota1 one. talmox asks for every core, because it runs alone once the others are done.
+JOBS = {"talmox": 8, "crossings": 4, "modin": 3, "ota1": 1}
 
 
 def configurations():

@@ -42,10 +42,11 @@ class Network:
     rscale: float = 1.0         # rppd corner
     cscale: float = 1.0         # cap_cmim corner
     trim: float = 1.0           # factor on both filter capacitors
+    tc1: float = 0.0            # rppd's first-order temperature coefficient on the element values, 1/K
 
     def conductances(self, s):
         """Two-terminal elements as (node, node or None for a source, admittance array)."""
-        r = self.rscale
+        r = self.rscale * (1 + self.tc1 * (self.temp - 27))
         c = self.cscale
         cg = (self.k - 1) * self.cf
         return [
@@ -65,7 +66,7 @@ class Network:
         """The divider's DC resistor as a ladder: its rppd sections are long enough that
         their capacitance to the substrate matters at the chop frequency."""
         taps = [OUT] + list(range(6, NODES)) + [M]
-        g = SECTIONS / (self.rd * self.rscale)
+        g = SECTIONS / (self.rd * self.rscale * (1 + self.tc1 * (self.temp - 27)))
         elements = []
         for a, b in zip(taps, taps[1:]):
             elements.append((a, b, np.full_like(s, g)))
@@ -186,3 +187,171 @@ def input_noise(network, later=3e-9):
     referred = {name: value / gain for name, value in shares.items()}
     total = math.sqrt(sum(value ** 2 for value in referred.values()) + later ** 2)
     return total * FOLDING, referred
+
+
+def admittance(network, frequency):
+    """Nodal admittance of the passive network alone (frequencies x nodes x nodes), the bridge
+    at rest and ota1's output open."""
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    s = 2j * np.pi * frequency
+    a = np.zeros((len(s), NODES, NODES), dtype=complex)
+    for node_a, node_b, y in network.conductances(s):
+        a[:, node_a, node_a] += y
+        if node_b is not None:
+            a[:, node_b, node_b] += y
+            a[:, node_a, node_b] -= y
+            a[:, node_b, node_a] -= y
+    return a
+
+
+def load_impedance(network, frequency=CHOP):
+    """Impedance that ota1's output drives, from OUT to the bridge's common mode."""
+    a = admittance(network, frequency)
+    drive = np.zeros((a.shape[0], NODES, 1), dtype=complex)
+    drive[:, OUT, 0] = 1.0
+    return np.linalg.solve(a, drive)[:, OUT, 0]
+
+
+def feedback_factor(network, frequency=CHOP):
+    """Share of ota1's output that the network returns to its input, M - P with OUT driven
+    at 1 V and the bridge at rest. It is 1/K for the Sallen-Key with an ideal divider."""
+    a = admittance(network, frequency)
+    drive = np.zeros((a.shape[0], NODES, 1), dtype=complex)
+    a[:, OUT, :] = 0
+    a[:, OUT, OUT] = 1
+    drive[:, OUT, 0] = 1.0
+    v = np.linalg.solve(a, drive)[:, :, 0]
+    return v[:, M] - v[:, P]
+
+
+def natural(network):
+    """Natural frequency (Hz) and Q of the complex pole pair nearest the chop frequency."""
+    found = [p for p in poles(network) if p.imag > 0]
+    if not found:
+        raise ValueError("the network has no complex pole pair")
+    pole = min(found, key=lambda p: abs(abs(p) - 2 * np.pi * CHOP))
+    return float(abs(pole) / (2 * np.pi)), float(-abs(pole) / (2 * pole.real))
+
+
+def centre_pull(network, gbw=None):
+    """Fractional fall of the natural frequency from an ideal ota1 to one of gain-bandwidth
+    gbw (the network's own when not given), at the same trim."""
+    ideal = dataclasses.replace(network, gbw=1e15, a0=1e12)
+    real = network if gbw is None else dataclasses.replace(network, gbw=gbw)
+    return 1 - natural(real)[0] / natural(ideal)[0]
+
+
+def needed_gbw(network, pull=0.05, low=1e6, high=1e10):
+    """Gain-bandwidth at which the natural frequency falls by pull from its ideal value."""
+    if centre_pull(network, high) >= pull or centre_pull(network, low) <= pull:
+        raise ValueError(f"the pull does not cross {pull:.3g} between {low:g} and {high:g} Hz")
+    for _ in range(40):
+        middle = math.sqrt(low * high)
+        if centre_pull(network, middle) > pull:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def demodulated(network, phase=0.0):
+    """In-phase part of S1 / vin at the chop frequency after a later phase shift (rad), which
+    is what a square-wave demodulator keeps of the fundamental."""
+    return float((network.response(CHOP)[1][0] * np.exp(1j * phase)).real)
+
+
+def tester_trimmed(network, phase=0.0, low=0.5, high=2.0, steps=60):
+    """The network with its capacitor factor where the demodulated output peaks, as the
+    tester's search finds it (continuous here)."""
+    ratio = (math.sqrt(5) - 1) / 2
+
+    def output(factor):
+        return demodulated(dataclasses.replace(network, trim=factor), phase)
+
+    a, b = math.log(low), math.log(high)
+    for _ in range(steps):
+        c = b - ratio * (b - a)
+        d = a + ratio * (b - a)
+        if output(math.exp(c)) > output(math.exp(d)):
+            b = d
+        else:
+            a = c
+    return dataclasses.replace(network, trim=math.exp((a + b) / 2))
+
+
+@dataclasses.dataclass
+class MultipleFeedback(Network):
+    """Multiple-feedback band-pass around ota1 with the same nodes: R1 (after the leg) from MP
+    to X, R2 from X to MN, C1 from X to M, C2 from X to OUT, R3 from M to OUT. ota1's plus
+    input P returns to MN, directly when k is infinite, else through a capacitive divider
+    from OUT (cf over (k - 1) cf, with rd across the lower part) that adds positive feedback
+    of 1/k (Deliyannis-Friend)."""
+
+    r2: float = math.inf
+    r3: float = 200e3
+    c1: float = 20e-12
+    c2: float = 20e-12
+    k: float = math.inf
+
+    def values(self):
+        return self.rscale * (1 + self.tc1 * (self.temp - 27)), self.cscale
+
+    def conductances(self, s):
+        r, c = self.values()
+        elements = [
+            (MP, None, np.full_like(s, 1 / (self.leg + self.switch))),
+            (MN, None, np.full_like(s, 1 / (self.leg + self.switch))),
+            (MP, X, np.full_like(s, 1 / (self.r1 * r))),
+            (X, MN, np.full_like(s, 1 / (self.r2 * r))),
+            (X, M, s * self.c1 * c * self.trim),
+            (X, OUT, s * self.c2 * c * self.trim),
+            (M, OUT, np.full_like(s, 1 / (self.r3 * r))),
+            (P, M, s * self.cin),
+        ]
+        if math.isinf(self.k):
+            elements.append((P, MN, np.full_like(s, 1e3)))
+        else:
+            elements += [(OUT, P, s * self.cf * c), (P, MN, s * (self.k - 1) * self.cf * c),
+                         (P, MN, np.full_like(s, 1 / (self.rd * r)))]
+
+        # the divider's ladder taps are not used here
+        elements += [(node, None, np.full_like(s, 1.0)) for node in range(6, NODES)]
+        return elements
+
+    def noise_sources(self):
+        kt4 = 4 * BOLTZMANN * (self.temp + 273.15)
+        r = self.rscale * (1 + 170e-6 * (self.temp - 27))
+        sources = [
+            ("bridge and switches", (MP, None), kt4 / (self.leg + self.switch)),
+            ("bridge and switches", (MN, None), kt4 / (self.leg + self.switch)),
+            ("R1", (MP, X), kt4 / (self.r1 * r)),
+            ("R2", (X, MN), kt4 / (self.r2 * r)),
+            ("R3", (M, OUT), kt4 / (self.r3 * r)),
+        ]
+        if not math.isinf(self.k):
+            sources.append(("divider DC path", (P, MN), kt4 / (self.rd * r)))
+        return sources
+
+
+def poles(network):
+    """Natural frequencies (rad/s) of the network with a single-pole ota1, from G + sC."""
+    if not math.isinf(network.p2):
+        raise ValueError("poles() takes a single-pole ota1 only")
+    g = admittance(network, 0.0)[0]
+    c = (admittance(network, 1 / (2 * np.pi))[0] - g) / 1j
+    tau = network.a0 / (2 * np.pi * network.gbw)
+
+    # ota1's row: (1 + s tau) OUT = a0 (P - M)
+    g[OUT, :] = 0
+    g[OUT, OUT] = 1
+    g[OUT, P] = -network.a0
+    g[OUT, M] = network.a0
+    c[OUT, :] = 0
+    c[OUT, OUT] = tau
+    inverse = np.linalg.eigvals(-np.linalg.solve(g, c))
+    inverse = inverse[np.abs(inverse) > 1e-15 * np.max(np.abs(inverse))]
+    return 1 / inverse
+
+
+def stable(network):
+    return bool(np.all(poles(network).real < 0))

@@ -54,3 +54,18 @@ With the clock held static, ngspice's gmin stepping fails on the latch and
 source stepping then finds the operating point. ``modin_ron.sp`` therefore
 checks that each operating point sits in the phase it asked for and exits
 with an error otherwise.
+
+Gap in the extracted layout
+---------------------------
+
+The model bench measures the gap on the netlist that signoff simulates. With modin
+extracted the gap is 7.8 ns at tt and 9.0 ns at slow_cold, against 3.3 ns on the
+schematic in the same edge deck, and the charge that one switch pushes out of the
+INP side at its edge reads -6.6 fC against -0.97 fC. Two runs of that deck, one
+on each netlist, put the cause in the netlist: the extraction puts 17 to 36 fF of
+wiring on the delay and latch nodes, which the W = 0.6 um, L = 3 um devices drive
+slowly. The wider gap costs almost nothing in gain. 9 ns is 0.2% of a period, so the
+square wave's weight on the fundamental falls by a few parts in 10^5, and the model
+with the measured gap agrees with the transistor chain within 0.06 dB at the sign-off
+corners. The layout is kept. The edge deck is the block run in
+``talmox/blocks.py``.

@@ -131,6 +131,36 @@ part, and the code then goes to the TRIM pins from the chip.
 `make trim` runs this procedure in ngspice at the typical corner (`talmox/trim.py`), and
 the benches that depend on the tuning run it first for their corner's process.
 
+## Model of errors and noise
+
+`talmox/model.py` carries the chain as equations with its parameters from block runs at
+the same corner (`talmox/blocks.py`). The chain is linear between its switches, so a run of
+the whole macro held in phase 1 gives the transfer T(f) from the bridge to the
+demodulator's input pair, and chopping on the same phases turns it into a baseband gain
+
+    G(fm) = sum over odd k of |c_k|^2 (T(k fc + fm) + conj T(k fc - fm)),  |c_k|^2 = 4/(pi k)^2
+
+which is 8/pi^2 of the band-pass's peak for the fundamental alone. Stage 1 enters as a
+band-pass of the f0, Q and G1 fitted at each code, beside the measured MN feedthrough (about
+-0.5) and the measured stage 2, inverter and low-pass. A detuned centre loses gain as the
+square of the band-pass's own loss, because the demodulator reads the in-phase part. The
+model runs the tester's Fibonacci search on its own DC gains at 27 C and 3.3 V, then gives
+the 1 kHz gain at the corner. Noise comes from stage 1's nodal model (`talmox/stage1.py`)
+with ota1's simulated density and 1/f corner, folded from every odd harmonic to the 15th.
+The offset is the spread of the modulator's injected charge (the kit's threshold mismatch
+over the switch's overdrive) delivered twice a period into the 10 kohm source, and the
+drift follows the charge measured at -40, 27 and 125 C. A 60-second record adds one part's
+offset to the folded noise, and its 0.1 to 10 Hz band gives the low-frequency figure.
+
+The `model` bench prints `gain_err_db`, the difference between the model's 1 kHz gain after
+its own trim and that of the trimmed transistor chain in the same run, and
+`drift_uv_per_c`. The `yield` bench runs the block simulations at the nine rppd and
+cap_cmim corners and draws 2000 parts evenly over that box with the kit's matching; the
+project's own row `trim_yield` asks that every part trims to a centre and a 1 kHz gain
+within the specification's limits. The noise levers that the model ranks and the check of
+the folding estimate against a transient with seeded input noise are in the noise levers
+note (`doc/notes/noise_levers.rst`). The datasheet is `doc/datasheet.rst`.
+
 ## Getting started
 
 The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the
@@ -151,6 +181,10 @@ configurations end SIGNOFF PASS.
 | `make pictures` | the layout pictures in `doc/` |
 | `make gmid` | gm/ID sweeps of sg13_hv_nmos and sg13_hv_pmos into `build/gmid`, plot in `doc/gmid.png` |
 | `make loops-zero-source` | the loop-gain bench with a 0 ohm source |
+| `make model` | the model bench at typical (`CORNER=` for another): block runs, the model, and the transistor chain's own trim and gain |
+| `make datasheet` | the datasheet's plots and its table of characteristics from the last signoff run (`RUN=` names that run) |
+| `make noise-levers` | stage 1's noise levers ranked by the nodal model |
+| `make folding-check` | the noise bench's folding estimate against a transient with seeded input noise at fast_hot (about an hour) |
 
 `.ci/run` installs what the project uses and runs `make test`.
 
@@ -160,9 +194,9 @@ configurations end SIGNOFF PASS.
 |---|---|
 | `spice/` | one block a file: leaves modin, ota1, trimbank, ota2, demod, lpf, bias; parents stage1, stage2, inverter, talmox |
 | `layout/` | one gdstk script a drawn block (modin, ota1), the kit's PCells, the finger merge of extracted netlists, and the rules measure |
-| `benches/` | the sign-off benches (chain, noise, offset, supply, loops, idd), the tester fixture, and block benches in `benches/blocks/` |
-| `talmox/` | trim search, measurements, ngspice runner, stage 1's nodal model |
-| `scripts/` | gm/ID sweeps, stage-1 search and corner runs, a deck runner, the results table, the layout pictures, the side-by-side signoff runs |
+| `benches/` | the sign-off benches (chain, noise, offset, supply, loops, idd, model, yield), the tester fixture, and block benches in `benches/blocks/` |
+| `talmox/` | trim search, measurements, ngspice runner, stage 1's nodal model, the block simulations and the model of errors and noise |
+| `scripts/` | gm/ID sweeps, stage-1 search and corner runs, the noise levers and the folding check, a deck runner, the results table, the datasheet, the layout pictures, the side-by-side signoff runs |
 | `tests/` | tests of the measurement, netlist and rules code; test decks in `tests/cases/`; the planted faults in `tests/faults/` |
-| `doc/` | stage-1 design note, review of the plan, notes on design failures, layout pictures |
+| `doc/` | datasheet and its plots, stage-1 design note, review of the plan, notes on design failures, layout pictures |
 | `signoff/` | the locked limits, the configurations (talmox, crossings, modin, ota1), the shared library keys and the pending list |
