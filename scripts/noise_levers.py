@@ -350,10 +350,13 @@ def feedback_networks(divided):
         (0.5e3, 1e3, 2e3, 4e3), (200e3, 300e3, 400e3, 500e3, 600e3), dividers)]
 
 
+def header(columns):
+    print("| " + " | ".join(columns) + " |")
+    print("|" + "---|" * len(columns))
+
+
 def print_ranking(rows):
-    print("| change | noise at fast_hot, nV/rtHz | against built | chain gain least / greatest, dB "
-          "| kept |")
-    print("|---|---|---|---|---|")
+    header(["change", "noise at fast_hot, nV/rtHz", "against built", "chain gain least / greatest, dB", "kept"])
     for row in rows:
         if row.unstable:
             print(f"| {row.label} | no stable trim at {', '.join(row.unstable)} | | | no |")
@@ -365,9 +368,8 @@ def print_ranking(rows):
 
 
 def print_details(rows):
-    print("| change | values | G1 at tt | Q at tt | G1 over R and C, dB | ota1 load at 210 kHz "
-          "| GBW for 2e < 5%, MHz | ota1 feedback at 10 MHz | 1/abs(Hin) | R2, ota1, R1, R3 shares |")
-    print("|---|---|---|---|---|---|---|---|---|---|")
+    header(["change", "values", "G1 at tt", "Q at tt", "G1 over R and C, dB", "ota1 load at 210 kHz",
+            "GBW for 2e < 5%, MHz", "ota1 feedback at 10 MHz", "1/abs(Hin)", "R2, ota1, R1, R3 shares"])
     for row in rows:
         if row.unstable:
             continue

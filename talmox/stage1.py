@@ -79,13 +79,7 @@ class Network:
     def matrix(self, frequency):
         frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
         s = 2j * np.pi * frequency
-        a = np.zeros((len(s), NODES, NODES), dtype=complex)
-        for node_a, node_b, y in self.conductances(s):
-            a[:, node_a, node_a] += y
-            if node_b is not None:
-                a[:, node_b, node_b] += y
-                a[:, node_a, node_b] -= y
-                a[:, node_b, node_a] -= y
+        a = admittance(self, frequency)
 
         # ota1 forces OUT = A(s) (P - M), so its row is that equation and not a node sum
         gain = self.a0 / (1 + s * self.a0 / (2 * np.pi * self.gbw)) / (1 + s / (2 * np.pi * self.p2))
@@ -145,23 +139,27 @@ class Network:
         return {name: math.sqrt(power) for name, power in shares.items()}
 
 
-def trimmed(network, low=0.5, high=2.0, steps=60):
-    """The network with its capacitor factor at the peak of |S1 - MN| at the chop frequency
-    (a golden-section search, as a continuous trim)."""
+def golden_peak(value, low, high, steps=60):
+    """Factor between low and high where value(factor) peaks (golden-section search in log)."""
     ratio = (math.sqrt(5) - 1) / 2
-
-    def gain(factor):
-        return abs(dataclasses.replace(network, trim=factor).response(CHOP)[0][0])
-
     a, b = math.log(low), math.log(high)
     for _ in range(steps):
         c = b - ratio * (b - a)
         d = a + ratio * (b - a)
-        if gain(math.exp(c)) > gain(math.exp(d)):
+        if value(math.exp(c)) > value(math.exp(d)):
             b = d
         else:
             a = c
-    return dataclasses.replace(network, trim=math.exp((a + b) / 2))
+    return math.exp((a + b) / 2)
+
+
+def trimmed(network, low=0.5, high=2.0, steps=60):
+    """The network with its capacitor factor at the peak of |S1 - MN| at the chop frequency
+    (a golden-section search, as a continuous trim)."""
+    def gain(factor):
+        return abs(dataclasses.replace(network, trim=factor).response(CHOP)[0][0])
+
+    return dataclasses.replace(network, trim=golden_peak(gain, low, high, steps))
 
 
 def band(network, start=50e3, stop=1e6, points=800):
@@ -263,20 +261,10 @@ def demodulated(network, phase=0.0):
 def tester_trimmed(network, phase=0.0, low=0.5, high=2.0, steps=60):
     """The network with its capacitor factor where the demodulated output peaks, as the
     tester's search finds it (continuous here)."""
-    ratio = (math.sqrt(5) - 1) / 2
-
     def output(factor):
         return demodulated(dataclasses.replace(network, trim=factor), phase)
 
-    a, b = math.log(low), math.log(high)
-    for _ in range(steps):
-        c = b - ratio * (b - a)
-        d = a + ratio * (b - a)
-        if output(math.exp(c)) > output(math.exp(d)):
-            b = d
-        else:
-            a = c
-    return dataclasses.replace(network, trim=math.exp((a + b) / 2))
+    return dataclasses.replace(network, trim=golden_peak(output, low, high, steps))
 
 
 @dataclasses.dataclass
