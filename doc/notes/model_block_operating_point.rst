@@ -1,8 +1,9 @@
 Model block runs: a dead second stage at ss
 ===========================================
 
-The model bench's first run at slow_cold put the model 11.3 dB below the transistor
-chain, and the yield run read 0% at that corner. The held-phase AC at the trim condition
+The model bench's first run at slow_cold (``signoff sim signoff/talmox.toml model
+--corner slow_cold``, 2026-12-24, modin and ota1 extracted, the rest schematic) put the
+model 11.3 dB below the transistor chain, and the yield run read 0% at that corner. The held-phase AC at the trim condition
 (ss, wcs, 27 C, 3.3 V) gave S2/S1 of 3e-5 at 210 kHz, so the model's DC gain at the
 tester's condition was zero at every code and its trim search ended on code 15.
 

@@ -58,9 +58,10 @@ with an error otherwise.
 Gap in the extracted layout
 ---------------------------
 
-The model bench measures the gap on the netlist that signoff simulates. With modin
-extracted the gap is 7.8 ns at tt and 9.0 ns at slow_cold, against 3.3 ns on the
-schematic in the same edge deck, and the charge that one switch pushes out of the
+The model bench measures the gap on the netlist that signoff simulates. In its runs
+under ``signoff sim`` at tt and slow_cold (2026-12-24), with modin extracted, the gap is
+7.8 ns at tt and 9.0 ns at slow_cold, against 3.3 ns on the schematic in the same edge
+deck, and the charge that one switch pushes out of the
 INP side at its edge reads -6.6 fC against -0.97 fC. Two runs of that deck, one
 on each netlist, put the cause in the netlist: the extraction puts 17 to 36 fF of
 wiring on the delay and latch nodes, which the W = 0.6 um, L = 3 um devices drive
