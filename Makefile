@@ -1,20 +1,21 @@
 PYTHON ?= python3
 CORNER ?= tt
+TOP ?= talmox
 export PYTHONDONTWRITEBYTECODE = 1
 
-.PHONY: all chain trim model gmid layout extract rules pictures datasheet noise-levers folding-check tests test signoff loops-zero-source clean
+.PHONY: all chain trim model gmid layout extract rules pictures datasheet noise-levers mfb-search folding-check tests test signoff loops-zero-source source-range clean
 
 all: chain
 
 chain:
-	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/benches/$(CORNER)/chain $(PYTHON) benches/chain.py
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/benches/$(TOP)/$(CORNER)/chain $(PYTHON) benches/chain.py --top $(TOP)
 
 trim:
-	$(PYTHON) talmox/trim.py --corner $(CORNER)
+	$(PYTHON) talmox/trim.py --corner $(CORNER) --top $(TOP)
 
 # the model bench at one corner: block runs into the model, against the chain's own run
 model:
-	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/benches/$(CORNER)/model $(PYTHON) benches/model.py
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/benches/$(TOP)/$(CORNER)/model $(PYTHON) benches/model.py --top $(TOP)
 
 gmid:
 	$(PYTHON) scripts/gmid.py
@@ -40,13 +41,18 @@ pictures: layout
 	$(PYTHON) scripts/layout_png.py $(BLOCKS)
 
 # The datasheet's plots and its table of characteristics, from the drawn blocks' extraction
-# and the last signoff run's figures. RUN names that run in the table's caption.
+# and the last signoff run's figures. RUN names that run in the table's caption. TOP=talmox_mfb
+# makes the variant's four plots and its own table.
 datasheet: extract
-	$(PYTHON) scripts/datasheet.py --run "$(RUN)"
+	$(PYTHON) scripts/datasheet.py --top $(TOP) --run "$(RUN)"
 
 # Stage 1's noise levers ranked by the nodal model (no simulation, about 3 minutes)
 noise-levers:
 	$(PYTHON) scripts/noise_levers.py
+
+# The multiple-feedback stage 1's R1 ranked by the nodal model (no simulation)
+mfb-search:
+	$(PYTHON) scripts/stage1_mfb_search.py
 
 # The noise bench's folding estimate against a transient with seeded input noise, at
 # fast_hot with the drawn blocks extracted: two seeds side by side, about an hour.
@@ -65,10 +71,21 @@ signoff: extract
 test: tests rules signoff
 
 # Stage 1 must stay stable with a 0 ohm source (1 mohm here, since ngspice refuses 0).
+LOOPS_DECK = $(if $(filter talmox_mfb,$(TOP)),benches/loops_mfb.sp,benches/loops.sp)
+
 loops-zero-source:
-	$(PYTHON) scripts/sim.py benches/loops.sp --corner $(CORNER) --param leg=1m \
-		--out build/sim/loops_zero_source/$(CORNER) > /dev/null
-	$(PYTHON) benches/loops_post.py build/sim/loops_zero_source/$(CORNER)
+	$(PYTHON) scripts/sim.py $(LOOPS_DECK) --corner $(CORNER) --param leg=1m \
+		--out build/sim/loops_zero_source/$(TOP)/$(CORNER) > /dev/null
+	$(PYTHON) benches/loops_post.py build/sim/loops_zero_source/$(TOP)/$(CORNER)
+
+# The chain at bridge legs 10% off the tester's 5 kohm, drawn blocks extracted
+SOURCE_CORNERS ?= fast_hot slow_hot_low_rc slow_cold_low_rc
+
+source-range: extract
+	mkdir -p build/source_range
+	cat build/extracted/modin.merged.spice build/extracted/ota1.merged.spice > build/source_range/drawn.spice
+	$(PYTHON) scripts/source_range.py --top $(TOP) --corners $(SOURCE_CORNERS) --legs 4500 5500 \
+		--netlist build/source_range/drawn.spice --jobs 4
 
 clean:
 	rm -rf build

@@ -18,19 +18,5 @@ VAC AC 0 dc 0
 XTEST VDD 0 INP INN CLK IREF TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN AC tester code=8
 XDUT VDD 0 INP INN CLK IREF TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN talmox
 
-* modin's latch starts in P2, since the clock starts low. At -40 C and 3.3 V or more the
-* operating point does not find that state from the default start.
-.nodeset v(xdut.xcore.xmodin.latch1)=0 v(xdut.xcore.xmodin.late1)=0
-+ v(xdut.xcore.xmodin.latch2)={vdd} v(xdut.xcore.xmodin.late2)={vdd}
-
-* The reference current is fed from the VDD node, so i(VDD) includes it.
-.options method=gear reltol=1e-4
-.control
-set num_threads=1
-save i(vdd)
-tran 10n 300u 0 50n
-meas tran current avg i(vdd) from=100u to=290.4762u
-let idd = -current * 1e6
-echo "idd_ua = $&idd"
-.endc
+.include benches/idd_run.spice
 .end

@@ -32,7 +32,7 @@ def check_operating_point(folder):
     """Fail when ngspice fell back to a transient operating point, which can leave modin's
     latch metastable and every loop off its bias. signoff names the deck's log run.log, and
     scripts/sim.py names it after the deck."""
-    for name in ("run.log", "loops.log"):
+    for name in ("run.log", "loops.log", "loops_mfb.log"):
         path = folder / name
         if path.is_file():
             if "transient op started" in path.read_text().lower():

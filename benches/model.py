@@ -6,13 +6,13 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from talmox import blocks, chain, model  # noqa: E402
+from talmox import bench, blocks, chain, model  # noqa: E402
 
 # drift_uv_per_c is printed under its own name, as the figure of the offset drift row
 OWN_NAMES = {"drift_uv_per_c"}
 
 
-def main():
+def main(arguments):
     def log(line):
         print(line, file=sys.stderr)
 
@@ -29,7 +29,7 @@ def main():
         print(f"block_{key} = {figures[key]:.6g}")
 
     # model
-    result = model.evaluate(model.read_blocks(folder))
+    result = model.evaluate(model.read_blocks(folder, bench.top))
     for name, value in result.items():
         print(f"{name if name in OWN_NAMES else 'model_' + name} = {value:.6g}")
     print(f"gain_err_db = {abs(result['gain_1k_db'] - transistor_gain):.3f}")

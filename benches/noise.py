@@ -24,6 +24,7 @@ GROUPS = [
     ("stage1_r1", ".xstage1.xr1."),
     ("stage1_r2", ".xstage1.xr2."),
     ("stage1_r3", ".xstage1.xr3."),
+    ("stage1_ro", ".xstage1.xro."),
     ("stage1_dc_path", ".xstage1.xrd"),
     ("stage1_other", ".xstage1."),
     ("bias", ".xbias."),
@@ -40,7 +41,7 @@ def group_of(generator):
     return "other"
 
 
-def main():
+def main(arguments):
     code = chain.trimmed_code(log=lambda line: print(line, file=sys.stderr))
     gain = chain.transient_gains(code, vdc=1e-3, window=100e-6)["dc"]
     if gain <= 0:

@@ -11,21 +11,24 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from talmox import chain  # noqa: E402
+from talmox import bench, chain  # noqa: E402
 
-TYPICAL_CODE = 7
+TYPICAL_CODE = {"talmox": 7, "talmox_mfb": 7}
 
-# The row runs 30 samples in two configurations, so each sample is kept short. Against a
-# 100 uV limit, 100 us of settling and reltol 1e-3 cost under 0.02 uV (see the offset note).
-SETTLE = 100e-6
+# The row runs 30 samples in three configurations, so each sample is kept short. Against a
+# 100 uV limit, 60 us of settling, 10 periods and reltol 1e-3 cost under 0.1 uV (see the
+# offset note).
+SETTLE = 60e-6
+PERIODS = 10
 RELTOL = 1e-3
 
 
-def main():
-    output, gain = chain.stepped_output(TYPICAL_CODE, name="offset", settle=SETTLE, reltol=RELTOL)
+def main(arguments):
+    code = TYPICAL_CODE[bench.top]
+    output, gain = chain.stepped_output(code, name="offset", settle=SETTLE, reltol=RELTOL, periods=PERIODS)
     if not gain > 0:
         raise ValueError(f"gain {gain:.4g} is not positive")
-    print(f"offset_code = {TYPICAL_CODE}")
+    print(f"offset_code = {code}")
     print(f"offset_gain = {gain:.4f}")
     print(f"offset_uv = {output / gain * 1e6:.4g}")
 

@@ -12,7 +12,7 @@ from talmox import chain, supply  # noqa: E402
 SUPPLIES = (2.7, 3.6)
 
 
-def main():
+def main(arguments):
     code = chain.trimmed_code(log=lambda line: print(line, file=sys.stderr))
     results = []
     for vdd in SUPPLIES:

@@ -8,14 +8,14 @@ import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from talmox import blocks, chain, model  # noqa: E402
+from talmox import bench, blocks, chain, model  # noqa: E402
 
 KEYS = ("typ", "wcs", "bcs")
 PARTS = 2000
 SEED = 1
 
 
-def main():
+def main(arguments):
     start = time.monotonic()
     corner = chain.corner()
     grid = {}
@@ -27,7 +27,7 @@ def main():
             grid[scales] = folder
     print(f"grid simulations took {time.monotonic() - start:.0f} s", file=sys.stderr)
 
-    result = model.trim_yield(grid, parts=PARTS, seed=SEED)
+    result = model.trim_yield(grid, parts=PARTS, seed=SEED, top=bench.top)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     print(f"yield bench took {time.monotonic() - start:.0f} s", file=sys.stderr)

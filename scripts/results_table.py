@@ -19,6 +19,8 @@ LIMITS = ROOT / "signoff" / "talmox.limits.toml"
 CONFIGURATIONS = {
     "talmox": "the specification's rows at the sign-off corners",
     "crossings": "the specification's limits at crossings of its ranges that the corners leave out",
+    "talmox_mfb": "the multiple-feedback variant, the specification's rows at the sign-off corners",
+    "crossings_mfb": "the multiple-feedback variant at its crossings, the noise row included",
     "modin": "the drawn modin's own row",
     "ota1": "the drawn ota1's own row",
 }

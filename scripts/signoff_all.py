@@ -10,10 +10,10 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# Parallel jobs of each run. talmox takes about 115 CPU-minutes with the model and yield
-# benches and its faults, crossings and modin about 25 each (one job a corner or sample) and
-# ota1 one. talmox asks for every core, because it runs alone once the others are done.
-JOBS = {"talmox": 8, "crossings": 4, "modin": 3, "ota1": 1}
+# Parallel jobs of each run (one job a corner or sample). The two whole-chain configurations
+# take the most CPU time with the model and yield benches and the faults, and ask for every
+# core, because they run on alone once the others are done.
+JOBS = {"talmox": 8, "talmox_mfb": 8, "crossings": 4, "crossings_mfb": 6, "modin": 3, "ota1": 1}
 
 
 def configurations():

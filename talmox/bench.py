@@ -3,11 +3,24 @@
 from talmox import spice
 
 CHOP = 210e3
+LEG = 5e3
 FIXTURE = spice.ROOT / "benches" / "fixture.spice"
+
+# Top levels of the two variants. Every deck of a run takes the one that its bench's command
+# line names, so a variant is chosen in one place.
+TOPS = ("talmox", "talmox_mfb")
+top = TOPS[0]
+
+
+def select(name):
+    global top
+    if name not in TOPS:
+        raise ValueError(f"no top level {name}; the variants are {', '.join(TOPS)}")
+    top = name
 
 
 def deck(title, corner, body, temp=None, vdd=None, code=8, vdc=0.0, tstep=-1.0, vac1=0.0, vac2=0.0,
-         f1=1e3, f2=5e3, leg=5e3, hold=0, workdir="."):
+         f1=1e3, f2=5e3, leg=LEG, hold=0, workdir="."):
     """A whole deck: the corner's models, every block, the tester fixture and the macro."""
     lines = [title, spice.header(corner)]
     if temp is not None:
@@ -21,7 +34,7 @@ def deck(title, corner, body, temp=None, vdd=None, code=8, vdc=0.0, tstep=-1.0, 
         "VAC AC 0 dc 0 ac 1",
         f"XTEST VDD 0 INP INN CLK IREF TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN AC tester code={code} "
         f"vdc={vdc} tstep={tstep} vac1={vac1} f1={f1} vac2={vac2} f2={f2} leg={leg} hold={hold} fchop={CHOP}",
-        "XDUT VDD 0 INP INN CLK IREF TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN talmox",
+        f"XDUT VDD 0 INP INN CLK IREF TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN {top}",
         latch_start("xdut.xcore.xmodin", hold),
         body,
         ".end",

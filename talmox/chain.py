@@ -1,5 +1,6 @@
 """Whole-chain runs shared by the command benches: trim, transient gain, held-phase AC."""
 
+import argparse
 import math
 import os
 import pathlib
@@ -30,7 +31,7 @@ def trimmed_code(log):
     return code
 
 
-def transient_gains(code, vdc, vac1=0.0, vac2=0.0, window=1e-3, vdd=None, name="gain"):
+def transient_gains(code, vdc, vac1=0.0, vac2=0.0, window=1e-3, vdd=None, name="gain", leg=bench.LEG):
     """DC gain and tone gains of the whole chain at the corner, from one transient.
 
     The window holds whole periods of the chop clock and of both tones, so each
@@ -38,7 +39,7 @@ def transient_gains(code, vdc, vac1=0.0, vac2=0.0, window=1e-3, vdd=None, name="
     """
     workdir = folder(name)
     deck = bench.deck(f"chain transient {name}", corner(), code=code, vdc=vdc, vac1=vac1,
-                      vac2=vac2, vdd=vdd, workdir=workdir,
+                      vac2=vac2, vdd=vdd, leg=leg, workdir=workdir,
                       body=bench.transient(SETTLE + window, ["outp", "outn"], "out.dat"))
     run = spice.run(deck, workdir)
     times, outp, outn = (np.array(column) for column in zip(*spice.read_wrdata(run / "out.dat", 3)))
@@ -52,9 +53,8 @@ def transient_gains(code, vdc, vac1=0.0, vac2=0.0, window=1e-3, vdd=None, name="
     return result
 
 
-def stepped_output(code, vdd=None, vdc=1e-3, name="step", settle=SETTLE, reltol=1e-4):
+def stepped_output(code, vdd=None, vdc=1e-3, name="step", settle=SETTLE, reltol=1e-4, periods=20):
     """Output with zero input, then the gain from a step of vdc, in one transient."""
-    periods = 20
     first = settle
     step = first + periods / bench.CHOP + 5e-6
     second = step + settle
@@ -70,7 +70,7 @@ def stepped_output(code, vdd=None, vdc=1e-3, name="step", settle=SETTLE, reltol=
     return zero, (stepped - zero) / vdc
 
 
-def held_response(code, nodes, start=50e3, stop=1e6, points=400, name="ac"):
+def held_response(code, nodes, start=50e3, stop=1e6, points=400, name="ac", leg=bench.LEG):
     """AC transfer from the bridge's differential signal with the chopper held in phase 1."""
     workdir = folder(name)
     probes = " ".join(f"v({a},{b})" if b else f"v({a})" for a, b in nodes)
@@ -80,7 +80,8 @@ set num_threads=1
 ac dec {points} {start} {stop}
 wrdata response.dat {probes}
 .endc"""
-    deck = bench.deck(f"chain held ac {name}", corner(), code=code, hold=1, workdir=workdir, body=body)
+    deck = bench.deck(f"chain held ac {name}", corner(), code=code, hold=1, leg=leg, workdir=workdir,
+                      body=body)
     run = spice.run(deck, workdir)
     rows = spice.read_wrdata(run / "response.dat", len(nodes) + 1, complex_values=True)
     frequencies = np.array([row[0].real if isinstance(row[0], complex) else row[0] for row in rows])
@@ -138,10 +139,17 @@ def generator_shares(log):
     return {name[len("onoise_"):]: values[name] / transfer for name in totals}
 
 
-def command(main, bench_name):
-    """Run a command bench's main; any failed simulation or measurement exits 1."""
+def command(main, bench_name, options=None):
+    """Run a command bench's main(arguments) on the top level that its command line names;
+    options(parser) adds the bench's own. Any failed simulation or measurement exits 1."""
+    parser = argparse.ArgumentParser(description=f"{bench_name} bench")
+    parser.add_argument("--top", default=bench.TOPS[0], choices=bench.TOPS)
+    if options:
+        options(parser)
+    arguments = parser.parse_args()
+    bench.select(arguments.top)
     try:
-        main()
+        main(arguments)
     except (spice.SimulationError, measure.MeasurementError, trim.TrimError, ValueError) as error:
         print(f"{bench_name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,7 +5,8 @@ the bridge to the demodulator's input pair, and the square-wave modulation and d
 turn T into a baseband gain by a sum over the odd harmonics of the chop frequency. Stage 1 is
 carried as a band-pass equation (f0, Q, G1 fitted to its block simulation at each code), the
 rest as the simulated responses. Noise comes from stage 1's nodal model with ota1's simulated
-density, folded from every odd harmonic.
+density, folded from every odd harmonic. Every reading names the top level it was simulated
+on, since talmox_mfb's stage 1 inverts and its demodulator reads the pair the other way round.
 """
 
 import dataclasses
@@ -34,10 +35,20 @@ VTH_MISMATCH = 0.007 / math.sqrt(16 * 0.45)
 OVERDRIVE = 0.9
 CHARGE_MISMATCH = math.sqrt(2) * VTH_MISMATCH / OVERDRIVE
 
+# Sense of the demodulator's input pair against S2 - S2B, by top level. talmox_mfb feeds S2B
+# and S2 in crossed because its stage 1 inverts.
+POLARITY = {"talmox": 1.0, "talmox_mfb": -1.0}
+
 # f0 spread between parts from rppd and cap_cmim matching, one sigma. The kit gives rppd
-# 1.2% and cap_cmim 1% over the root of the area in um2; R1 (39 um2) dominates.
-F0_MISMATCH = 0.5 * math.sqrt((0.012 / math.sqrt(38.65)) ** 2 + 2 * (0.012 / math.sqrt(311.1)) ** 2
-                              + 3 * (0.01 / 71.4) ** 2)
+# 1.2% and cap_cmim 1% over the root of the area in um2, and f0 moves by half of each
+# element's spread. The on-chip R1 dominates in both (39 um2 in talmox, 23 um2 in
+# talmox_mfb). RO sits inside ota1's loop and leaves f0 alone.
+F0_MISMATCH = {
+    "talmox": 0.5 * math.sqrt((0.012 / math.sqrt(38.65)) ** 2 + 2 * (0.012 / math.sqrt(311.1)) ** 2
+                              + 3 * (0.01 / 71.4) ** 2),
+    "talmox_mfb": 0.5 * math.sqrt((0.012 / math.sqrt(23.08)) ** 2 + (0.012 / math.sqrt(415.4)) ** 2
+                                  + 2 * (0.01 / 58.0) ** 2 + (0.01 / 60.7) ** 2),
+}
 
 VECTORS = ["s1", "mn", "s2", "s2b", "dp", "dn", "outp", "outn"]
 KEYS = ["temp", "vdd", "rscale", "cscale", "ota1_white_nv", "ota1_corner_hz", "ota1_gbw_hz",
@@ -50,6 +61,12 @@ class ModelError(ValueError):
     pass
 
 
+def polarity(top):
+    if top not in POLARITY:
+        raise ModelError(f"no top level {top!r}; the model knows {', '.join(POLARITY)}")
+    return POLARITY[top]
+
+
 @dataclasses.dataclass
 class Path:
     """Held-phase responses of the chain per volt of input, at one condition."""
@@ -59,6 +76,7 @@ class Path:
     stage2: np.ndarray    # S2 / S1
     inverter: np.ndarray  # S2B / S2
     lowpass: np.ndarray   # (OUTP - OUTN) / (DP - DN)
+    top: str = "talmox"   # top level simulated
 
 
 @dataclasses.dataclass
@@ -77,6 +95,10 @@ class Blocks:
     charge: dict          # temperature (C) -> charge per edge (C)
     dead_time: float      # s
 
+    @property
+    def top(self):
+        return self.corner.top
+
 
 @dataclasses.dataclass
 class BandPass:
@@ -93,7 +115,8 @@ class BandPass:
 
 # ---- reading the block simulations
 
-def read_path(folder):
+def read_path(folder, top="talmox"):
+    polarity(top)
     folder = pathlib.Path(folder)
     frequencies = None
     stage1_responses, feedthrough = {}, {}
@@ -117,10 +140,11 @@ def read_path(folder):
             later = columns
     return Path(frequencies=frequencies, stage1=stage1_responses, feedthrough=feedthrough,
                 stage2=later["s2"] / later["s1"], inverter=later["s2b"] / later["s2"],
-                lowpass=(later["outp"] - later["outn"]) / (later["dp"] - later["dn"]))
+                lowpass=(later["outp"] - later["outn"]) / (later["dp"] - later["dn"]), top=top)
 
 
-def read_blocks(folder):
+def read_blocks(folder, top="talmox"):
+    polarity(top)
     folder = pathlib.Path(folder)
     summary = folder / "blocks.txt"
     if not summary.is_file():
@@ -129,7 +153,7 @@ def read_blocks(folder):
     if values["ota1_white_nv"] <= 0 or values["switch_ohm"] <= 0 or values["ota1_gbw_hz"] <= 0:
         raise ModelError(f"{summary}: ota1 noise, ota1 bandwidth and switch resistance must be positive")
     return Blocks(
-        corner=read_path(folder / "corner"), tester=read_path(folder / "tester"),
+        corner=read_path(folder / "corner", top), tester=read_path(folder / "tester", top),
         temp=values["temp"], vdd=values["vdd"], rscale=values["rscale"], cscale=values["cscale"],
         ota1_white=values["ota1_white_nv"] * 1e-9, ota1_corner=values["ota1_corner_hz"],
         ota1_gbw=values["ota1_gbw_hz"], ota1_gain=10 ** (values["ota1_gain_db"] / 20),
@@ -152,9 +176,15 @@ def at(frequencies, values, frequency):
 
 def fit(path, code):
     """Stage 1's band-pass at one code: centre, Q and peak from the response, and its phase
-    at the centre."""
+    at the centre (near 0 for talmox, near 180 deg for talmox_mfb)."""
     centre, peak, q = measure.band_peak(path.frequencies, np.abs(path.stage1[code]))
     phase = float(np.angle(at(path.frequencies, path.stage1[code], centre)))
+
+    # a reading taken on the other variant shows up here, as a phase turned by half a turn
+    expected = 0.0 if polarity(path.top) > 0 else math.pi
+    if math.cos(phase - expected) <= 0:
+        raise ModelError(f"stage 1 of {path.top} at code {code} has {math.degrees(phase):.0f} deg "
+                         f"at its centre, not near {math.degrees(expected):.0f} deg")
     return BandPass(f0=centre, q=q, g1=peak, phase=phase)
 
 
@@ -195,12 +225,17 @@ def lowpass_fit(path):
     return level, corner
 
 
-def transfer(path, band, code, frequency):
-    """Bridge to the demodulator's input pair (S2 - S2B): the MN feedthrough beside the band-pass,
-    then stage 2 and one minus the inverter."""
+def later_stages(path, frequency):
+    """S1 to the demodulator's input pair: S2 - S2B in talmox, S2B - S2 in talmox_mfb."""
     f = path.frequencies
-    s1 = at(f, path.feedthrough[code], frequency) + band(frequency)
-    return s1 * at(f, path.stage2, frequency) * (1 - at(f, path.inverter, frequency))
+    return polarity(path.top) * at(f, path.stage2, frequency) * (1 - at(f, path.inverter, frequency))
+
+
+def transfer(path, band, code, frequency):
+    """Bridge to the demodulator's input pair: the MN feedthrough beside the band-pass, then
+    stage 2 and one minus the inverter, in the demodulator's sense."""
+    s1 = at(path.frequencies, path.feedthrough[code], frequency) + band(frequency)
+    return s1 * later_stages(path, frequency)
 
 
 def weight(k, dead_time=0.0):
@@ -242,7 +277,11 @@ def trimmed(path, dead_time=0.0):
 
 def charge_offset(charge, mismatch=CHARGE_MISMATCH, source=SOURCE, chop=CHOP):
     """One sigma of the input offset from the modulator's injected charge: the spread of charge
-    between the two channels, delivered twice a period into the source resistance."""
+    between the two channels, delivered twice a period into the source resistance.
+
+    This holds for both top levels. Neither stage 1 gives MP or MN a DC path on chip that
+    could take the charge's mean current from the bridge legs (the Sallen-Key's R1 and R3 to
+    ota1's output are 90 kohm against the 5 kohm leg)."""
     return 2 * chop * source * abs(charge) * mismatch
 
 
@@ -260,13 +299,21 @@ def drift(charges):
 
 # ---- noise
 
+def built(top, code):
+    """Stage 1's nodal model as built in the top level. The multiple-feedback one carries the
+    trimbank's units at the code, and the Sallen-Key's trim is the factor alone."""
+    if polarity(top) < 0:
+        return dataclasses.replace(stage1.BUILT_MULTIPLE_FEEDBACK, code=code)
+    return stage1.Network()
+
+
 def network(blocks, code):
     """Stage 1's nodal model at the corner, with ota1 and the switch from their block
     simulations and the trim factor set so that its centre is the simulated one."""
     target = fit(blocks.corner, code).f0
-    base = stage1.Network(switch=blocks.switch, gbw=blocks.ota1_gbw, a0=blocks.ota1_gain,
-                          en=blocks.ota1_white, temp=blocks.temp, rscale=blocks.rscale,
-                          cscale=blocks.cscale, tc1=TC1)
+    base = dataclasses.replace(built(blocks.top, code), switch=blocks.switch, gbw=blocks.ota1_gbw,
+                               a0=blocks.ota1_gain, en=blocks.ota1_white, temp=blocks.temp,
+                               rscale=blocks.rscale, cscale=blocks.cscale, tc1=TC1)
     low, high = math.log(0.5), math.log(3.0)
     for _ in range(40):
         middle = (low + high) / 2
@@ -290,7 +337,7 @@ def folded_noise(blocks, code, harmonics=HARMONICS, baseband=None):
     baseband = np.linspace(100.0, 5e3, 6) if baseband is None else np.asarray(baseband, dtype=float)
 
     def later(f):
-        return at(path.frequencies, path.stage2, f) * (1 - at(path.frequencies, path.inverter, f))
+        return later_stages(path, f)
 
     def output_power(f):
         shares = net.noise(f)
@@ -404,11 +451,11 @@ def limits():
             (rows["gain_1k"]["min"], rows["gain_1k"]["max"]))
 
 
-def grid_figures(folder):
+def grid_figures(folder, top="talmox"):
     """Per code at one rppd and cap_cmim corner: the tester's DC gain, its band-pass, and the
     corner's band-pass and 1 kHz gain in dB."""
     folder = pathlib.Path(folder)
-    tester, corner = read_path(folder / "tester"), read_path(folder / "corner")
+    tester, corner = read_path(folder / "tester", top), read_path(folder / "corner", top)
     figures = []
     for code in range(CODES):
         tester_band, corner_band = fit(tester, code), fit(corner, code)
@@ -417,21 +464,24 @@ def grid_figures(folder):
     return figures
 
 
-def trim_yield(grid, parts=2000, seed=1):
+def trim_yield(grid, parts=2000, seed=1, top="talmox"):
     """Share of parts trimmed to a centre and a 1 kHz gain within the specification's limits.
 
     grid maps (rppd factor, cap_cmim factor) to a folder of block simulations, on three values
     of each. A part draws both factors evenly between the grid's least and greatest, and an f0
     error from matching. Its figures are interpolated between the grid points in log R and
     log C, code by code, and the matching error moves each band-pass by the detuning formula.
-    The trim is the tester's search on the part's DC gains."""
+    The trim is the tester's search on the part's DC gains. top names the top level that the
+    grid was simulated on."""
+    polarity(top)
+    mismatch = F0_MISMATCH[top]
     rs = sorted({key[0] for key in grid})
     cs = sorted({key[1] for key in grid})
     if len(rs) < 2 or len(cs) < 2 or len(grid) != len(rs) * len(cs):
         raise ModelError("the yield grid must hold every pair of at least two rppd and two cap_cmim factors")
     if parts < 1:
         raise ModelError("the yield needs at least one part")
-    tables = {key: grid_figures(folder) for key, folder in grid.items()}
+    tables = {key: grid_figures(folder, top) for key, folder in grid.items()}
     (f_low, f_high), (g_low, g_high) = limits()
 
     def field(values, r, c):
@@ -463,7 +513,7 @@ def trim_yield(grid, parts=2000, seed=1):
     for _ in range(parts):
         r = rng.uniform(rs[0], rs[-1])
         c = rng.uniform(cs[0], cs[-1])
-        shift = 1 + rng.normal(0.0, F0_MISMATCH)
+        shift = 1 + rng.normal(0.0, mismatch)
 
         def tester_gain(code):
             entry = per_code[code]

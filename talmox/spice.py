@@ -11,7 +11,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "talmox.limits.toml"
 LEAVES = ["modin", "ota1", "trimbank", "ota2", "demod", "lpf", "bias"]
-PARENTS = ["stage1", "stage2", "inverter", "talmox"]
+PARENTS = ["stage1", "stage1_mfb", "stage2", "inverter", "talmox", "talmox_mfb"]
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FAILURE_MARKS = (
@@ -33,13 +33,15 @@ class SimulationError(RuntimeError):
 
 def corners():
     """Sign-off corners from the locked limits, then the crossing corners of the project's own
-    configuration, so that a crossing can be named locally as well as under signoff."""
+    configurations, so that a crossing can be named locally as well as under signoff. Both
+    variants' crossings may name a corner, but only with the same entries."""
     found = {}
-    for path in (LIMITS, ROOT / "signoff" / "crossings.toml"):
+    for path in (LIMITS, ROOT / "signoff" / "crossings.toml", ROOT / "signoff" / "crossings_mfb.toml"):
         with open(path, "rb") as handle:
             for entry in tomllib.load(handle)["corner"]:
-                if entry["name"] in found:
-                    raise SimulationError(f"{path.name}: corner {entry['name']} is named twice")
+                if entry["name"] in found and found[entry["name"]] != entry:
+                    raise SimulationError(f"{path.name}: corner {entry['name']} is named twice, "
+                                          f"with other entries")
                 found[entry["name"]] = entry
     return found
 

@@ -19,6 +19,9 @@ MP, X, P, M, OUT, MN = range(6)
 SECTIONS = 6
 NODES = 6 + SECTIONS - 1
 
+# the multiple-feedback band-pass has no ladder, so RO's far end takes the first tap
+Y = 6
+
 
 @dataclasses.dataclass
 class Network:
@@ -94,6 +97,10 @@ class Network:
         a, _ = self.matrix(frequency)
         return np.linalg.solve(a, excitations)
 
+    def output_node(self):
+        """The node that drives stage 2 (S1)."""
+        return OUT
+
     def response(self, frequency):
         """(S1 - MN) / vin and S1 / vin over frequency."""
         frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
@@ -102,7 +109,8 @@ class Network:
         drive[:, MP, 0] = 0.5 * g
         drive[:, MN, 0] = -0.5 * g
         v = self.solve(frequency, drive)[:, :, 0]
-        return v[:, OUT] - v[:, MN], v[:, OUT]
+        s1 = self.output_node()
+        return v[:, s1] - v[:, MN], v[:, s1]
 
     def noise_sources(self):
         """(name, excitation builder, one-sided density) of each source, in A^2/Hz or V^2/Hz."""
@@ -124,6 +132,7 @@ class Network:
     def noise(self, frequency=CHOP):
         """Output noise density at S1 by group, V/rtHz, at one frequency."""
         a, gain = self.matrix(frequency)
+        s1 = self.output_node()
         shares = {}
         for name, (node_a, node_b), density in self.noise_sources():
             drive = np.zeros((1, NODES, 1), dtype=complex)
@@ -131,11 +140,11 @@ class Network:
             if node_b is not None:
                 drive[0, node_b, 0] = -1
             v = np.linalg.solve(a, drive)[0, :, 0]
-            shares[name] = shares.get(name, 0) + abs(v[OUT]) ** 2 * density
+            shares[name] = shares.get(name, 0) + abs(v[s1]) ** 2 * density
         drive = np.zeros((1, NODES, 1), dtype=complex)
         drive[0, OUT, 0] = -gain[0]
         v = np.linalg.solve(a, drive)[0, :, 0]
-        shares["ota1"] = abs(v[OUT]) ** 2 * self.en ** 2
+        shares["ota1"] = abs(v[s1]) ** 2 * self.en ** 2
         return {name: math.sqrt(power) for name, power in shares.items()}
 
 
@@ -270,32 +279,54 @@ def tester_trimmed(network, phase=0.0, low=0.5, high=2.0, steps=60):
 @dataclasses.dataclass
 class MultipleFeedback(Network):
     """Multiple-feedback band-pass around ota1 with the same nodes: R1 (after the leg) from MP
-    to X, R2 from X to MN, C1 from X to M, C2 from X to OUT, R3 from M to OUT. ota1's plus
-    input P returns to MN, directly when k is infinite, else through a capacitive divider
-    from OUT (cf over (k - 1) cf, with rd across the lower part) that adds positive feedback
-    of 1/k (Deliyannis-Friend)."""
+    to X, R2 from X to MN, C1 from X to M, C2 from X to Y, R3 from M to Y, and RO from ota1's
+    output OUT to Y, which is S1. Y is OUT itself when RO is 0. ota1's plus input P returns to MN,
+    directly when k is infinite, else through a capacitive divider from OUT (cf over
+    (k - 1) cf, with rd across the lower part) that adds positive feedback of 1/k
+    (Deliyannis-Friend). Each trim code adds c1_unit to C1 and c2_unit to C2."""
 
     r2: float = math.inf
     r3: float = 200e3
     c1: float = 20e-12
     c2: float = 20e-12
     k: float = math.inf
+    ro: float = 0.0
+    c1_unit: float = 0.0
+    c2_unit: float = 0.0
+    code: int = 0
+
+    def __post_init__(self):
+        if not self.ro >= 0:
+            raise ValueError(f"RO of {self.ro!r} ohm is not zero or positive")
+        if self.code not in range(16):
+            raise ValueError(f"trim code {self.code!r} is not one of 0 to 15")
 
     def values(self):
         return self.rscale * (1 + self.tc1 * (self.temp - 27)), self.cscale
 
+    def feedback_node(self):
+        return OUT if self.ro == 0 else Y
+
+    def output_node(self):
+        return self.feedback_node()
+
     def conductances(self, s):
         r, c = self.values()
+        y = self.feedback_node()
+        c1 = (self.c1 + self.code * self.c1_unit) * c * self.trim
+        c2 = (self.c2 + self.code * self.c2_unit) * c * self.trim
         elements = [
             (MP, None, np.full_like(s, 1 / (self.leg + self.switch))),
             (MN, None, np.full_like(s, 1 / (self.leg + self.switch))),
             (MP, X, np.full_like(s, 1 / (self.r1 * r))),
             (X, MN, np.full_like(s, 1 / (self.r2 * r))),
-            (X, M, s * self.c1 * c * self.trim),
-            (X, OUT, s * self.c2 * c * self.trim),
-            (M, OUT, np.full_like(s, 1 / (self.r3 * r))),
+            (X, M, s * c1),
+            (X, y, s * c2),
+            (M, y, np.full_like(s, 1 / (self.r3 * r))),
             (P, M, s * self.cin),
         ]
+        if y != OUT:
+            elements.append((OUT, y, np.full_like(s, 1 / (self.ro * r))))
         if math.isinf(self.k):
             elements.append((P, MN, np.full_like(s, 1e3)))
         else:
@@ -303,22 +334,30 @@ class MultipleFeedback(Network):
                          (P, MN, np.full_like(s, 1 / (self.rd * r)))]
 
         # the divider's ladder taps are not used here
-        elements += [(node, None, np.full_like(s, 1.0)) for node in range(6, NODES)]
+        elements += [(node, None, np.full_like(s, 1.0)) for node in range(6, NODES) if node != y]
         return elements
 
     def noise_sources(self):
         kt4 = 4 * BOLTZMANN * (self.temp + 273.15)
         r = self.rscale * (1 + 170e-6 * (self.temp - 27))
+        y = self.feedback_node()
         sources = [
             ("bridge and switches", (MP, None), kt4 / (self.leg + self.switch)),
             ("bridge and switches", (MN, None), kt4 / (self.leg + self.switch)),
             ("R1", (MP, X), kt4 / (self.r1 * r)),
             ("R2", (X, MN), kt4 / (self.r2 * r)),
-            ("R3", (M, OUT), kt4 / (self.r3 * r)),
+            ("R3", (M, y), kt4 / (self.r3 * r)),
         ]
+        if y != OUT:
+            sources.append(("RO", (OUT, y), kt4 / (self.ro * r)))
         if not math.isinf(self.k):
             sources.append(("divider DC path", (P, MN), kt4 / (self.rd * r)))
         return sources
+
+
+# stage1_mfb as built (its netlist, code 0, and the trimbank's units on each capacitor)
+BUILT_MULTIPLE_FEEDBACK = MultipleFeedback(r1=6e3, r3=425e3, ro=12e3, c1=10.11e-12, c2=5.54e-12,
+                                           c1_unit=0.634e-12, c2_unit=0.349e-12)
 
 
 def poles(network):

@@ -15,14 +15,18 @@ from talmox import bench, measure, spice  # noqa: E402
 CODES = 16
 BUDGET = 8
 
-# Tester conditions. The bridge's legs are part of the Sallen-Key filter, so the tester must
+# Tester conditions. The bridge's legs are part of the band-pass filter, so the tester must
 # drive each input through 5 kohm at VDD/2 or it trims the centre onto the wrong frequency.
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
 TRIM_INPUT = 1e-3
 TRIM_LEG = 5e3
-SETTLE = 150e-6
-PERIODS = 20
+# The output low-pass (16 us) settles alike at every code, so only the band-pass's own
+# settling must be over before the average. Against 150 us and 20 periods, 80 us and 10
+# periods moved the codes' readings against each other by under 0.3% in the searches of
+# both variants at their corners, and chose the same codes, at half the run time.
+SETTLE = 80e-6
+PERIODS = 10
 
 
 class TrimError(RuntimeError):
@@ -107,10 +111,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"),
                         help="process corner of the part (temperature and supply are the tester's)")
+    parser.add_argument("--top", default=bench.TOPS[0], choices=bench.TOPS)
     parser.add_argument("--out", default="build/trim")
     args = parser.parse_args()
+    bench.select(args.top)
     try:
-        code, values = search(args.corner, pathlib.Path(args.out) / args.corner)
+        code, values = search(args.corner, pathlib.Path(args.out) / args.top / args.corner)
     except (spice.SimulationError, measure.MeasurementError, TrimError) as error:
         print(f"trim failed: {error}", file=sys.stderr)
         sys.exit(1)

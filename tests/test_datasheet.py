@@ -1,4 +1,5 @@
 import math
+import os
 import pathlib
 import sys
 
@@ -9,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts
 
 import datasheet  # noqa: E402
 import results_table  # noqa: E402
-from talmox import measure, spice  # noqa: E402
+from talmox import bench, measure, spice  # noqa: E402
 
 CHOP = datasheet.CHOP
 
@@ -321,3 +322,181 @@ def test_table_without_its_section_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.write_table("", {"talmox": tmp_path / "talmox", "crossings": tmp_path / "crossings"},
                               document)
+
+
+# ---- the multiple-feedback variant
+
+MFB = {
+    "gain_1k": {"tt": 40.5, "slow_cold": 39.9, "fast_hot": 40.1},
+    "noise": {"tt": 25.9, "slow_cold": 23.4, "fast_hot": 30.8},
+}
+MFB_CROSSINGS = {
+    "gain_1k": {"slow_hot_low_rc": 38.9, "fast_cold_high_rc": 41.2},
+    "noise": {"fast_hot_low_rc": 31.6, "slow_cold_low_rc": 22.7},
+}
+
+
+def variant_folders(tmp_path, own=MFB, crossings=MFB_CROSSINGS, extra=""):
+    write_run(tmp_path / "talmox_mfb", own)
+    write_run(tmp_path / "crossings_mfb", crossings, extra=extra)
+    return {"talmox_mfb": tmp_path / "talmox_mfb", "crossings_mfb": tmp_path / "crossings_mfb"}
+
+
+def variant_table(tmp_path, **options):
+    rows = datasheet.characteristics(variant_folders(tmp_path, **options), "talmox_mfb")
+    return {row.name: row for row in rows}
+
+
+def untrimmed_codes():
+    # read from the offset bench itself, which the table must follow
+    return datasheet.bench_module("offset").TYPICAL_CODE
+
+
+def test_variant_least_and_greatest_over_its_crossings(tmp_path):
+    rows = variant_table(tmp_path)
+    gain, noise = rows["gain_1k"], rows["noise"]
+    assert (gain.least, gain.typical, gain.greatest) == ("38.9 (slow_hot_low_rc)", "40.5",
+                                                         "41.2 (fast_cold_high_rc)")
+    assert (noise.least, noise.typical, noise.greatest) == ("22.7 (slow_cold_low_rc)", "25.9",
+                                                            "31.6 (fast_hot_low_rc)")
+    assert noise.limit == "at most 40"
+
+
+def test_variant_worst_follows_the_values_in_both_orders(tmp_path):
+    swapped = {"gain_1k": {"slow_hot_low_rc": 41.2, "fast_cold_high_rc": 38.9},
+               "noise": {"fast_hot_low_rc": 22.7, "slow_cold_low_rc": 31.6}}
+    rows = variant_table(tmp_path, crossings=swapped)
+    assert (rows["gain_1k"].least, rows["gain_1k"].greatest) == ("38.9 (fast_cold_high_rc)",
+                                                                 "41.2 (slow_hot_low_rc)")
+    assert (rows["noise"].least, rows["noise"].greatest) == ("22.7 (fast_hot_low_rc)",
+                                                             "31.6 (slow_cold_low_rc)")
+
+
+def test_sign_off_corner_can_hold_the_worst(tmp_path):
+    own = dict(MFB, noise={"tt": 25.9, "slow_cold": 21.0, "fast_hot": 33.0})
+    noise = variant_table(tmp_path, own=own)["noise"]
+    assert (noise.least, noise.greatest) == ("21 (slow_cold)", "33 (fast_hot)")
+
+
+def test_offset_conditions_name_the_untrimmed_code(tmp_path):
+    codes = untrimmed_codes()
+    offset = variant_table(tmp_path)["offset"]
+    assert offset.conditions.startswith(f"untrimmed (code {codes['talmox_mfb']}),")
+    offset = table(tmp_path / "talmox_run")["offset"]
+    assert offset.conditions.startswith(f"untrimmed (code {codes['talmox']}),")
+
+
+def test_variant_garbled_values_fail(tmp_path):
+    with pytest.raises(results_table.TableError):
+        variant_table(tmp_path, extra="noise,slow_hot_low_rc,thirty,nV/rtHz,schematic\n")
+
+
+def test_variant_without_its_crossings_run_fails(tmp_path):
+    folders = variant_folders(tmp_path)
+    for path in (folders["crossings_mfb"] / "values.csv", folders["crossings_mfb"] / "table.md"):
+        path.unlink()
+    with pytest.raises(OSError):
+        datasheet.characteristics(folders, "talmox_mfb")
+
+
+def test_variant_without_any_run_fails(tmp_path):
+    document = tmp_path / "datasheet.rst"
+    document.write_text(datasheet.DATASHEET.read_text())
+    folders = {"talmox_mfb": tmp_path / "absent", "crossings_mfb": tmp_path / "absent"}
+    with pytest.raises(OSError):
+        datasheet.write_table("", folders, document, top="talmox_mfb")
+    assert document.read_text() == datasheet.DATASHEET.read_text()
+
+
+def test_variant_refuses_the_sallen_key_runs(tmp_path):
+    write_run(tmp_path / "talmox", TALMOX)
+    write_run(tmp_path / "crossings", CROSSINGS)
+    document = tmp_path / "datasheet.rst"
+    document.write_text(datasheet.DATASHEET.read_text())
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.write_table("", {"talmox": tmp_path / "talmox", "crossings": tmp_path / "crossings"},
+                              document, top="talmox_mfb")
+
+
+def between(text, start, end):
+    """The lines from the start marker to the end marker, both included."""
+    lines = text.split("\n")
+    first, last = lines.index(start), lines.index(end)
+    assert first < last
+    return "\n".join(lines[first:last + 1])
+
+
+def test_variant_block_leaves_the_sallen_key_block_alone(tmp_path):
+    document = tmp_path / "datasheet.rst"
+    original = datasheet.DATASHEET.read_text()
+    document.write_text(original)
+    datasheet.write_table(" in a test run", variant_folders(tmp_path), document, top="talmox_mfb")
+    text = document.read_text()
+    own = datasheet.MARKERS["talmox"]
+    assert between(text, *own) == between(original, *own)
+    variant = between(text, *datasheet.MARKERS["talmox_mfb"])
+    stale = between(original, *datasheet.MARKERS["talmox_mfb"])
+    assert text.replace(variant, "") == original.replace(stale, "")
+    flat = " ".join(variant.split())
+    assert "on the talmox_mfb and crossings_mfb configurations in a test run" in flat
+    assert "over its six crossings" in flat
+    assert "   * - slow_hot_low_rc\n" in variant and "   * - fast_hot_low_rc\n" in variant
+    assert "     - 38.9 (slow_hot_low_rc)\n" in variant
+
+
+def test_sallen_key_block_leaves_the_variant_block_alone(tmp_path):
+    write_run(tmp_path / "talmox", TALMOX)
+    write_run(tmp_path / "crossings", CROSSINGS)
+    document = tmp_path / "datasheet.rst"
+    original = datasheet.DATASHEET.read_text()
+    document.write_text(original)
+    datasheet.write_table("", {"talmox": tmp_path / "talmox", "crossings": tmp_path / "crossings"}, document)
+    text = document.read_text()
+    variant = datasheet.MARKERS["talmox_mfb"]
+    assert between(text, *variant) == between(original, *variant)
+    assert "over its four crossings" in " ".join(between(text, *datasheet.MARKERS["talmox"]).split())
+
+
+@pytest.mark.parametrize("top", ["talmox", "talmox_mfb"])
+def test_blocks_in_either_order_are_found(tmp_path, top):
+    # the Sallen-Key's end marker is the start of the variant's
+    blocks = {name: f"{start}\nstale {name}\n{end}" for name, (start, end) in datasheet.MARKERS.items()}
+    content = f"Head\n\n{blocks['talmox_mfb']}\n\nMiddle\n\n{blocks['talmox']}\n\nTail\n"
+    replaced = datasheet.replace_block(content, *datasheet.MARKERS[top], "new figures")
+    other = "talmox" if top == "talmox_mfb" else "talmox_mfb"
+    assert blocks[other] in replaced and f"stale {top}\n" not in replaced
+    assert f"{datasheet.MARKERS[top][0]}\n\nnew figures\n\n{datasheet.MARKERS[top][1]}" in replaced
+
+
+def test_doubled_variant_block_fails():
+    start, end = datasheet.MARKERS["talmox_mfb"]
+    content = f"{start}\na\n{end}\n{start}\nb\n{end}\n"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.replace_block(content, start, end, "new figures")
+
+
+def test_variant_makes_its_four_plots_only():
+    assert datasheet.chosen_parts("talmox_mfb") == ["frequency", "code", "noise", "source", "table"]
+    assert datasheet.chosen_parts("talmox") == datasheet.PLOTS + ["table"]
+    assert datasheet.chosen_parts("talmox_mfb", ["noise"]) == ["noise"]
+    for plot in ("offset", "supply", "record"):
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.chosen_parts("talmox_mfb", ["code", plot])
+
+
+def test_variant_pictures_have_their_own_names():
+    assert datasheet.picture("noise", "talmox_mfb") == datasheet.DOC / "datasheet_mfb_noise.png"
+    assert datasheet.picture("noise", "talmox") == datasheet.DOC / "datasheet_noise.png"
+
+
+def test_a_worker_selects_its_top_level(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER"):
+        monkeypatch.delenv(name, raising=False)
+    try:
+        bench.select("talmox")
+        with pytest.raises(datasheet.DatasheetError, match="unknown task"):
+            datasheet.simulate("talmox_mfb", "none", "tt", None, {})
+        assert bench.top == "talmox_mfb"
+        assert os.environ["SIGNOFF_DIR"] == str(datasheet.BUILD / "talmox_mfb" / "tt")
+    finally:
+        bench.select("talmox")

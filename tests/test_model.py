@@ -5,18 +5,20 @@ import pathlib
 import numpy as np
 import pytest
 
-from talmox import model, spice
+from talmox import model, spice, stage1
 
 FREQUENCIES = np.geomspace(100.0, 4e6, 900)
 
 
-def ideal_path(f0=model.CHOP, q=3.0, g1=30.0, feedthrough=0.0, step=0.0):
-    """An ideal band-pass whose centre moves by step (relative) a code, no later-stage loss."""
-    bands = {code: model.BandPass(f0 * (1 + step * (code - 8)), q, g1)(FREQUENCIES) for code in range(16)}
+def ideal_path(f0=model.CHOP, q=3.0, g1=30.0, feedthrough=0.0, step=0.0, top="talmox"):
+    """An ideal band-pass whose centre moves by step (relative) a code, no later-stage loss.
+    talmox_mfb's stage 1 inverts."""
+    phase = math.pi if top == "talmox_mfb" else 0.0
+    bands = {code: model.BandPass(f0 * (1 + step * (code - 8)), q, g1, phase)(FREQUENCIES) for code in range(16)}
     ones = np.ones_like(FREQUENCIES, dtype=complex)
     return model.Path(frequencies=FREQUENCIES, stage1=bands,
                       feedthrough={code: feedthrough * ones for code in range(16)},
-                      stage2=ones, inverter=-ones, lowpass=ones / (1 + 1j * FREQUENCIES / 10e3))
+                      stage2=ones, inverter=-ones, lowpass=ones / (1 + 1j * FREQUENCIES / 10e3), top=top)
 
 
 def write_path(folder, path):
@@ -168,7 +170,7 @@ def test_blocks_summary_missing_or_short_fails(tmp_path):
         model.read_blocks(tmp_path)
 
 
-def yield_grid(tmp_path, centre):
+def yield_grid(tmp_path, centre, top="talmox"):
     grid = {}
     for r in (0.9, 1.0, 1.1):
         for c in (0.9, 1.0, 1.1):
@@ -176,8 +178,8 @@ def yield_grid(tmp_path, centre):
             # the part's passives move the untrimmed centre; the trim steps 3% a code
             shift = centre / (r * c)
             # peak gain 62 with stage 2 and the inverter ideal makes the chain 40 dB
-            write_path(folder / "tester", ideal_path(f0=model.CHOP * shift, q=3.0, g1=62.0, step=-0.03))
-            write_path(folder / "corner", ideal_path(f0=model.CHOP * shift, q=3.0, g1=62.0, step=-0.03))
+            for name in ("tester", "corner"):
+                write_path(folder / name, ideal_path(f0=model.CHOP * shift, q=3.0, g1=62.0, step=-0.03, top=top))
             grid[(r, c)] = folder
     return grid
 
@@ -216,3 +218,123 @@ def test_record_offset_follows_the_charge_over_a_ramp():
     assert values[0] != 0
     # the last sample lies at 59.9 s, where the die has risen by 98 x 59.9 / 60
     assert values[-1] / values[0] == pytest.approx(1 + 59.9 / 60, rel=1e-3)
+
+
+# talmox_mfb: inverting stage 1, demodulator inputs crossed
+
+WEIGHTS = sum(8 / (math.pi * k) ** 2 for k in range(1, 16, 2))
+
+
+def test_inverting_stage_1_fits_with_half_a_turn():
+    band = model.fit(ideal_path(top="talmox_mfb"), 8)
+    assert abs(band.phase) == pytest.approx(math.pi, abs=0.01)
+    assert band.f0 == pytest.approx(model.CHOP, rel=0.002)
+    assert band.g1 == pytest.approx(30.0, rel=0.002)
+    assert band(model.CHOP).real == pytest.approx(-30.0, rel=0.002)
+
+
+def test_variant_reads_the_pair_the_other_way_round():
+    path = ideal_path(top="talmox_mfb")
+    band = model.fit(path, 8)
+    # S1 = -30 at the centre, S2 - S2B = 2 S1, and the demodulator reads S2B - S2
+    assert model.transfer(path, band, 8, model.CHOP) == pytest.approx(60.0, rel=0.002)
+    sallen_key = ideal_path()
+    assert model.transfer(sallen_key, model.fit(sallen_key, 8), 8, model.CHOP) == pytest.approx(60.0, rel=0.002)
+
+
+def test_variant_demodulated_gain_is_the_sallen_key_one():
+    inverted = model.chain_gain(ideal_path(top="talmox_mfb"), 8)
+    straight = model.chain_gain(ideal_path(), 8)
+    expected = 2 * model.demodulated(model.BandPass(model.CHOP, 3.0, 30.0)).real
+    assert inverted.real > 0
+    assert inverted.real == pytest.approx(expected, rel=0.002)
+    assert inverted == pytest.approx(straight, rel=1e-6)
+    assert model.chain_gain(ideal_path(top="talmox_mfb"), 8, 1e3).real > 0
+
+
+def test_feedthrough_of_minus_half_raises_the_variant_gain():
+    plain = model.chain_gain(ideal_path(top="talmox_mfb"), 8).real
+    with_feedthrough = model.chain_gain(ideal_path(feedthrough=-0.5, top="talmox_mfb"), 8).real
+    # MN's -0.5 adds to the inverted band-pass's -30
+    assert with_feedthrough - plain == pytest.approx(2 * 0.5 * WEIGHTS, rel=0.02)
+
+
+@pytest.mark.parametrize("data, told", [("talmox", "talmox_mfb"), ("talmox_mfb", "talmox")])
+def test_reading_of_the_other_variant_fails(tmp_path, data, told):
+    write_path(tmp_path / "corner", ideal_path(top=data))
+    path = model.read_path(tmp_path / "corner", told)
+    assert path.top == told
+    with pytest.raises(model.ModelError):
+        model.fit(path, 8)
+    with pytest.raises(model.ModelError):
+        model.trimmed(path)
+
+
+def test_variant_path_reads_back(tmp_path):
+    write_path(tmp_path / "corner", ideal_path(feedthrough=-0.5, top="talmox_mfb"))
+    path = model.read_path(tmp_path / "corner", "talmox_mfb")
+    band = model.fit(path, 8)
+    assert abs(band.phase) == pytest.approx(math.pi, abs=0.01)
+    assert band.g1 == pytest.approx(30.0, rel=0.002)
+    assert model.chain_gain(path, 8).real > 0
+
+
+def test_unknown_top_level_fails(tmp_path):
+    write_path(tmp_path / "corner", ideal_path())
+    for call in (lambda: model.read_path(tmp_path / "corner", "talmox_sk"),
+                 lambda: model.read_blocks(tmp_path, "talmox_sk"),
+                 lambda: model.polarity(""),
+                 lambda: model.trim_yield(yield_grid(tmp_path / "grid", 1.0), parts=10, top="mfb")):
+        with pytest.raises(model.ModelError):
+            call()
+
+
+def test_f0_mismatch_of_each_variant():
+    # R1 (23.08 um2) against 1.2%, R3 (415 um2), C1 two 58.0 um squares and C2 one of 60.7 um
+    assert model.F0_MISMATCH["talmox_mfb"] == pytest.approx(0.001292, rel=0.002)
+    assert model.F0_MISMATCH["talmox"] == pytest.approx(1.084e-3, rel=0.002)
+
+
+def test_variant_yield_is_the_sallen_key_one(tmp_path):
+    result = model.trim_yield(yield_grid(tmp_path / "mfb", 1.0, "talmox_mfb"), parts=200, seed=3,
+                              top="talmox_mfb")
+    straight = model.trim_yield(yield_grid(tmp_path / "sk", 1.0), parts=200, seed=3)
+    assert result["trim_yield_pct"] == 100.0
+    assert abs(result["worst_f0_khz"] - 210.0) < 0.08 * 210
+    # only the matching spread differs
+    assert result["worst_gain_1k_db"] == pytest.approx(straight["worst_gain_1k_db"], abs=0.01)
+    assert (result["least_code"], result["greatest_code"]) == (straight["least_code"], straight["greatest_code"])
+
+
+def test_variant_grid_read_as_sallen_key_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.trim_yield(yield_grid(tmp_path, 1.0, "talmox_mfb"), parts=10, seed=3)
+
+
+def ideal_blocks(top, g1=30.0):
+    path = ideal_path(g1=g1, feedthrough=-0.5, top=top)
+    return model.Blocks(corner=path, tester=path, temp=27.0, vdd=3.3, rscale=1.0, cscale=1.0,
+                        ota1_white=9e-9, ota1_corner=0.0, ota1_gbw=1e15, ota1_gain=1e12, switch=250.0,
+                        charge={-40.0: 0.0, 27.0: 0.0, 125.0: 0.0}, dead_time=0.0)
+
+
+def test_variant_network_is_the_built_multiple_feedback():
+    net = model.network(ideal_blocks("talmox_mfb"), 5)
+    assert isinstance(net, stage1.MultipleFeedback)
+    assert (net.r1, net.r3, net.ro, net.code) == (6e3, 425e3, 12e3, 5)
+    assert (net.c1, net.c2, net.c1_unit, net.c2_unit) == (10.11e-12, 5.54e-12, 0.634e-12, 0.349e-12)
+    assert net.switch == 250.0
+    assert stage1.band(net)[0] == pytest.approx(model.CHOP, rel=0.002)
+    assert not isinstance(model.network(ideal_blocks("talmox"), 5), stage1.MultipleFeedback)
+
+
+def test_variant_folded_noise_is_the_network_input_noise_folded():
+    blocks = ideal_blocks("talmox_mfb")
+    net = model.network(blocks, 8)
+    folded, fundamental = model.folded_noise(blocks, 8, harmonics=1)
+    # at the tuned centre the in-phase gain is the whole gain, so the fundamental folds pi^2/8
+    expected = stage1.input_noise(net, later=0.0)[0]
+    assert folded == pytest.approx(expected, rel=0.02)
+    assert fundamental == folded
+    everything = model.folded_noise(blocks, 8)[0]
+    assert expected * 0.9 < everything < expected

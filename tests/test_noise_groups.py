@@ -14,6 +14,8 @@ import noise  # noqa: E402
     ("n.xdut.xcore.xstage1.xr1.nr1", "stage1_r1"),
     ("n.xdut.xcore.xstage1.xr2.nr1", "stage1_r2"),
     ("n.xdut.xcore.xstage1.xrd3.nr1", "stage1_dc_path"),
+    ("n.xdut.xcore.xstage1.xro.nr1", "stage1_ro"),
+    ("n.xdut.xcore.xstage1.xr3.nr1", "stage1_r3"),
     ("n.xdut.xcore.xstage2.xota.xm1.nsg13_hv_pmos", "stage2"),
     ("r.xtest.rlegp", "bridge"),
     ("r.xdut.xcore.xbias.xcb1.r1", "bias"),
