@@ -185,3 +185,120 @@ leave out, and the plan for the drawn core was read again with the changed confi
      - layout/rules.py grows the ties until they cover every part of the N+ area outside
        the n-wells and reports 20 um less that growth.
      - tests/test_rules.py, a strip tied at one end (-10 um) and at both ends (+5 um).
+
+Multiple-feedback variant
+-------------------------
+
+With every other row met, noise at 125 C was out of reach for the Sallen-Key at Q near 3
+within 70 uA (three attempts, recorded under ``doc/attempts``). The plan added a second
+variant, ``talmox_mfb``, whose stage 1 is an inverting multiple-feedback band-pass, and a
+fresh reader checked that plan against the specification and the built netlists by hand
+before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1. The Sallen-Key's trim units (0.53 and 0.96 pF) on equal capacitors of 11.6 pF
+       change C1/C2 with the code, and G1 moves by -0.46 dB at code 14 and +0.40 dB at
+       code 3 against code 7.
+     - serious
+     - C1/C2 is the trimbank's unit ratio (1.82), the larger units on C1 (X to M) and the
+       smaller on C2 (X to Y). The bank takes its unit sizes as parameters, 6.3% of each
+       capacitor at code 0, as the Sallen-Key has.
+     - ``stage1_mfb_ac.sp`` at tt (schematic): G1 26.6, 26.2 and 26.0 and Q 3.12, 3.06
+       and 3.02 at codes 0, 7 and 15.
+   * - V2. G1 follows rppd through R3/R1t, and the switch and ota1 slow down hot, so the
+       variant's lowest gain is hot at 2.7 V with bcs passives, which no corner ran.
+     - serious
+     - ``signoff/crossings_mfb.toml`` adds slow_hot_low_rc and fast_hot_low_rc to the four
+       crossings, with the chain, loops and noise benches. G2 is set at the middle of the
+       spread over all nine corners.
+     - crossings_mfb.toml at every crossing.
+   * - V3. With 1 kohm of R1 on chip the leg is 80% of R1t, and 5.5 kohm legs drop the
+       chain to about 37.6 dB at fast_hot.
+     - serious
+     - R1 is 6 kohm on chip. With 4 kohm the chain still fell to 37.86 dB at
+       slow_hot_low_rc with 5.5 kohm legs, and 8 kohm cost ota1's loop its margin. The ranking
+       and the runs are in the note on the gain row with a bridge 10% high.
+     - ``make source-range TOP=talmox_mfb``, recorded in the stage-1 design note of the
+       variant; noise at every corner and crossing.
+   * - V4. The MN feedthrough now adds to the band-pass output, so the chain is about
+       G2 (1 + 1.62 G1), and a G2 taken from the Sallen-Key's plan lands high.
+     - minor
+     - G2 is 2.51 (rf 883u), set from the chain bench at the nine corners.
+     - chain at every corner and crossing of the variant.
+   * - V5. With a 0 ohm source R1t falls to the on-chip part, Q rises and D3's rule
+       cannot be met without about 17 kohm on chip.
+     - minor
+     - For the variant, stability at 0 ohm is the rule, and the datasheet gives the gain
+       against the source.
+     - ``make loops-zero-source TOP=talmox_mfb``: 86.2 deg at tt (schematic), with Q 4.4 and
+       f0 277 kHz at code 7 (``stage1_mfb_ac.sp``). The datasheet's source plot.
+   * - V6. The network feeds back about 90% of ota1's output above 10 MHz, and with ota1
+       as built the loop kept 46 to 48 deg at the cold corners.
+     - serious
+     - ota1 is unchanged, since its nulling resistor would have to move in opposite
+       directions for the two stages. A 12 kohm isolation resistor sits between ota1's
+       output and the node that C2, R3 and the trim's C2 units share (note on ota1's loop
+       at -40 C).
+     - pm_stage1 over codes 0, 7 and 15 at every corner and crossing of the variant, ota1
+       extracted; the Sallen-Key's rows are unchanged. The planted fault
+       ``stage1_mfb_isolation_bypassed`` fails pm_stage1 in crossings_mfb.toml.
+
+The variant as built
+--------------------
+
+The variant departed from the reviewed plan in three places: ota1 was left alone and an
+isolation resistor took over V6's fix, R1 went to 6 kohm, and the trimbank took its unit
+sizes as parameters. A fresh reader got the specification and the plan with these changes
+and worked cases through them by hand, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1. Units of 6.3% of the code-0 capacitors leave half a step of 2.6% of f0 at codes
+       3 and 4, where the high-RC corners trim. Added to the plan's other lines, a hand
+       model put the centre 9.1% low at ss with rppd -10% and cap_cmim +10%, 125 C, 2.7 V.
+     - serious (by hand)
+     - No change. The transistor chain at that case and at ff with the same passives trims
+       to codes 6 and 7 and lands at 207.8 and 200.6 kHz (-1.1% and -4.5%). Units of 4%
+       were tried on the Sallen-Key once and left the trim short of 210 kHz at the low-RC
+       corner (note on the trim range).
+     - bp_centre at the nine corners of both variant configurations; the two runs above,
+       recorded in the variant's stage-1 design note.
+   * - B2. With stage 2 on ota1's output, the isolation resistor adds +0.43 dB and +6.8 deg
+       at 210 kHz after the band-pass, which moves the trimmed peak about 1% off centre and
+       opens a wideband path of about RO/R1t from MP - MN to stage 2 that the model's fitted
+       band-pass does not carry.
+     - serious
+     - Stage 2 reads the network's own node, and the loop is opened behind the resistor.
+       The model's error on the 1 kHz gain fell from 0.139 to 0.058 dB at slow_cold.
+     - model_gain at every corner; chain bp_centre.
+   * - B3. The gain with 5.5 kohm legs at ss, rppd -10%, 125 C, 2.7 V was not shown for
+       R1 = 6 kohm, and a hand estimate put it 0.2 dB above the limit.
+     - minor
+     - Run and recorded.
+     - ``make source-range TOP=talmox_mfb`` (the variant's stage-1 design note, section
+       "Source resistance").
+   * - B4. A 0 ohm source raises Q to about 4.2 and lowers the chain gain by about 11 dB
+       after the 5 kohm trim.
+     - minor
+     - The datasheet gives the gain against the source, and the range over which the gain
+       row holds.
+     - The datasheet's source plot of the variant.
+   * - B5. R3's noise referred to the input goes as sqrt(4kT R1t) sqrt(C2/C1)
+       sqrt(1 + 1/Q^2), not as R1t's noise divided by C1/C2, and the variant's G1 and Q
+       ranges are not those of the Sallen-Key's table.
+     - minor
+     - The variant's stage-1 design note gives the right referral and its own ranges.
+     - noise at every corner and crossing, with R3's share printed.

@@ -35,3 +35,10 @@ Settling reltol Offset, uV Gain  CPU, s
 The offset bench now settles for 100 us and runs at reltol 1e-3. Its floor of 0.016 uV is
 0.02% of the specification's 100 uV, and the gain moves by 0.04%. The supply bench keeps
 200 us and reltol 1e-4, because its figure is a difference of two runs.
+
+With the variant the row runs in a third configuration. The offset bench now settles for
+60 us and averages 10 chop periods in each window. On the nominal part at tt (modin and
+ota1 extracted, reltol 1e-3, code 7) the offset read -0.009 uV against -0.063 uV with
+100 us and 20 periods, the gain 102.33 against 103.27, and the run took 20 s against 36 s.
+The gain reads 0.9% low because the output low-pass has not quite settled, which moves the
+offset by the same 0.9% of itself.

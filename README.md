@@ -5,8 +5,14 @@ built on IHP SG13G2 with sg13_hv devices only. It amplifies the bridge's differe
 signal (DC to 5 kHz, 10 kohm source) by 40 dB from one supply of 2.7 to 3.6 V over -40 to
 125 C. A passive four-switch modulator chops the input at 210 kHz, so the amplifiers see
 the signal as a carrier and their offset and 1/f noise end up at the chop frequency after
-the output demodulator. The first stage is a Sallen-Key band-pass tuned onto the chop
-frequency and trimmed on four pins by a tester procedure that ships with the macro.
+the output demodulator. The first stage is a band-pass tuned onto the chop frequency and
+trimmed on four pins by a tester procedure that ships with the macro.
+
+The macro comes in two variants with the same pins and the same trim procedure. `talmox`
+has the Sallen-Key first stage that the specification names. `talmox_mfb` has a
+multiple-feedback first stage and is the variant for parts that run hot, because it meets
+the noise row at 125 C, where the Sallen-Key's in-loop resistors and ota1 leave it about 17%
+over (section "Results").
 
 ```
             +------ modin ------+     +--- stage1 ---+    +- stage2 -+          +- demod -+   +- lpf -+
@@ -23,6 +29,14 @@ In phase P1 the modulator passes INP to MP and INN to MN, in P2 it crosses them,
 demodulator switches S2 and its inverted copy S2B on the same phases, so a positive input
 gives OUTP above OUTN. Stage 1 works on MP against MN, and stage 2 has unity gain at DC
 through its coupling capacitor, so ota1's and ota2's offsets stay DC and are chopped away.
+
+In `talmox_mfb` stage 1 inverts, so the demodulator takes S2B and S2 crossed, and a positive
+input still gives OUTP above OUTN. Its stage 1 (`spice/stage1_mfb.spice`) has 6 kohm of R1
+on chip behind the bridge leg, C1 from X to ota1's minus input, C2 and R3 (425 kohm) to a
+node behind a 12 kohm isolation resistor on ota1's output, and ota1's plus input on MN.
+There is no positive feedback, so no element's noise is boosted with Q. The trimbank is the
+same cell with smaller units, and stage 2's gain is 2.51 in place of 2.00. The variant's
+design is in its stage-1 design note (`doc/stage1_mfb_design.rst`).
 
 ## Results
 
@@ -103,8 +117,8 @@ the two rules beside the kit's DRC (which signoff runs and both blocks pass).
 | TRIM3..TRIM0 | input | band-pass trim code, static VDD-level CMOS, high adds capacitance |
 | OUTP, OUTN | output | filtered differential output, common mode VDD/2, up to 2 pF each |
 
-The subcircuit is `talmox VDD VSS INP INN CLK IREF TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN` in
-`spice/talmox.spice`.
+The subcircuits are `talmox VDD VSS INP INN CLK IREF TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN` in
+`spice/talmox.spice` and `talmox_mfb` with the same ports in `spice/talmox_mfb.spice`.
 
 ## Source resistance
 
@@ -116,6 +130,14 @@ up, but its Q follows the legs: about 0.8 with a 0 ohm source, 2.6 with 5 kohm l
 these figures are in the stage-1 design note (`doc/stage1_design.rst`, section "Source
 resistance").
 
+In `talmox_mfb` the filter has no positive feedback, so it stays stable at any source, and
+the legs set its gain rather than its stability. R1t, the on-chip 6 kohm with the leg and
+switch, sets G1 as R3/R1t and the centre as 1/sqrt(R1t R3), and the trim does not follow
+the bridge. Legs of 4.5 and 5.5 kohm move the trimmed gain by about +0.6 and -0.9 dB. With
+a 0 ohm source Q rises to about 4.4 and ota1's loop keeps 86 deg (`make loops-zero-source
+TOP=talmox_mfb`, tt, schematic). The runs are in the variant's stage-1 design note
+(`doc/stage1_mfb_design.rst`, section "Source resistance").
+
 ## Trim and tester procedure
 
 The trim puts the band-pass centre onto the chop frequency. The tester runs it once per
@@ -125,12 +147,13 @@ part, and the code then goes to the TRIM pins from the chip.
 2. Drive INP and INN each through 5 kohm from VDD/2 plus and minus half of 1 mV DC.
    The 5 kohm is part of the procedure: a stiffer source trims the centre onto the wrong
    frequency.
-3. For each code tried, wait 150 us, then average OUTP - OUTN over 20 whole chop periods.
+3. For each code tried, wait 80 us, then average OUTP - OUTN over 10 whole chop periods.
 4. Find the code of largest output by a Fibonacci search over the 16 codes, in at most 8
    evaluations.
 
-`make trim` runs this procedure in ngspice at the typical corner (`talmox/trim.py`), and
-the benches that depend on the tuning run it first for their corner's process.
+The procedure is the same for both variants. `make trim` runs it in ngspice at the typical
+corner (`talmox/trim.py`, `TOP=talmox_mfb` for the variant), and the benches that depend on
+the tuning run it first for their corner's process.
 
 ## Model of errors and noise
 
@@ -152,6 +175,11 @@ The offset is the spread of the modulator's injected charge (the kit's threshold
 over the switch's overdrive) delivered twice a period into the 10 kohm source, and the
 drift follows the charge measured at -40, 27 and 125 C. A 60-second record adds one part's
 offset to the folded noise, and its 0.1 to 10 Hz band gives the low-frequency figure.
+
+The model takes the variant from the bench's command line. In `talmox_mfb` the demodulator
+reads S2B - S2, so the transfer changes sign, the fitted band-pass has its phase near 180
+deg, and the nodal noise model is the multiple-feedback network as built
+(`stage1.BUILT_MULTIPLE_FEEDBACK`), with the trim units added at the code.
 
 The `model` bench prints `gain_err_db`, the difference between the model's 1 kHz gain after
 its own trim and that of the trimmed transistor chain in the same run, and
@@ -176,9 +204,11 @@ peak to peak from 0.1 to 10 Hz. These are model figures.
 The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the
 packages in `requirements.txt`, and `signoff`, the machine's sign-off command, which judges
 every row of the specification at every corner. Only a last line of SIGNOFF PASS from
-`signoff` is signed off. At present `signoff/talmox.toml` ends SIGNOFF OPEN, with the rows
-that are not met yet listed in `signoff/pending`, and the crossings, modin and ota1
-configurations end SIGNOFF PASS.
+`signoff` is signed off. At present `signoff/talmox.toml` ends SIGNOFF OPEN, because the
+Sallen-Key misses the noise row at fast_hot, which stands in `signoff/pending` with its best
+figure and is recorded as out of reach by three attempts on record. The
+multiple-feedback variant's configurations, `talmox_mfb` and `crossings_mfb`, and the
+crossings, modin and ota1 configurations end SIGNOFF PASS.
 
 | Command | What it does |
 |---|---|
@@ -191,10 +221,15 @@ configurations end SIGNOFF PASS.
 | `make pictures` | the layout pictures in `doc/` |
 | `make gmid` | gm/ID sweeps of sg13_hv_nmos and sg13_hv_pmos into `build/gmid`, plot in `doc/gmid.png` |
 | `make loops-zero-source` | the loop-gain bench with a 0 ohm source |
+| `make source-range` | the chain bench with bridge legs of 4.5 and 5.5 kohm at three corners, trimmed with 5 kohm, drawn blocks extracted (about 15 minutes) |
 | `make model` | the model bench at typical (`CORNER=` for another): block runs, the model, and the transistor chain's own trim and gain |
 | `make datasheet` | the datasheet's plots and its table of characteristics from the last signoff run (`RUN=` names that run) |
 | `make noise-levers` | stage 1's noise levers ranked by the nodal model |
+| `make mfb-search` | the multiple-feedback stage 1's R1 ranked by the nodal model (noise against the gain's change with the legs) |
 | `make folding-check` | the noise bench's folding estimate against a transient with seeded input noise at fast_hot (about an hour) |
+
+`make`, `make trim`, `make model`, `make loops-zero-source`, `make source-range` and
+`make datasheet` take `TOP=talmox_mfb` for the variant (default `TOP=talmox`).
 
 `.ci/run` installs what the project uses and runs `make test`.
 
@@ -202,7 +237,7 @@ configurations end SIGNOFF PASS.
 
 | Folder | Content |
 |---|---|
-| `spice/` | one block a file: leaves modin, ota1, trimbank, ota2, demod, lpf, bias; parents stage1, stage2, inverter, talmox |
+| `spice/` | one block a file: leaves modin, ota1, trimbank, ota2, demod, lpf, bias; parents stage1, stage1_mfb, stage2, inverter, talmox, talmox_mfb |
 | `layout/` | one gdstk script a drawn block (modin, ota1), the kit's PCells, the finger merge of extracted netlists, and the rules measure |
 | `benches/` | the sign-off benches (chain, noise, offset, supply, loops, idd, model, yield), the tester fixture, and block benches in `benches/blocks/` |
 | `talmox/` | trim search, measurements, ngspice runner, stage 1's nodal model, the block simulations and the model of errors and noise |
