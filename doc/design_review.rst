@@ -4,9 +4,11 @@ Design review of the plan
 The plan was reviewed twice before design work, by readers who had only the specification
 and the plan. They worked concrete cases through it by hand and reported the faults below,
 each with the case that fails. The first table is the first review (D1 to D9), the second
-the later cases (R1 to R4), and the third the review of the crossings and the drawn core
-(L1 to L7). "Covered by" names the sign-off row, bench or run that shows the
-fix; where that run has not been made yet, the row says so.
+the later cases (R1 to R4), the third the review of the crossings and the drawn core
+(L1 to L7), the fourth the review of the multiple-feedback variant's plan (V1 to V6) and
+the last the review of that variant as built (B1 to B5). "Covered by" names the sign-off
+row, bench or run that shows the fix; where that run has not been made yet, the row says
+so.
 
 First review
 ------------
@@ -28,7 +30,7 @@ First review
      - chain: gain_1k, function_tt, with stage-1 Q and G1 printed, at every corner.
    * - D2. Noise inside the Sallen-Key loop reaches the output with the positive-feedback
        boost but without the input network's loss, so ota1 and the in-loop resistors count
-       1/|Hin(f0)| at the input, not K/G1. A resistive K divider alone exceeds 40 nV/rtHz.
+       1/abs(Hin(f0)) at the input, not K/G1. A resistive K divider alone exceeds 40 nV/rtHz.
      - serious
      - Noise budgeted per element through its own transfer, K set by a capacitor divider,
        40 uA for ota1. The noise row is at risk at fast_hot, and stage 1's search is recorded.
@@ -179,7 +181,10 @@ leave out, and the plan for the drawn core was read again with the changed confi
        parallel fingers merged back (layout/fingers.py). The offset bench settles for
        100 us at reltol 1e-3. The layout fault is caught by LVS.
      - CI prints each configuration's wall time. The clean-clone run of 2026-12-24 took
-       21 minutes on 8 cores, talmox.toml being the last to finish.
+       21 minutes on 8 cores, talmox.toml being the last to finish. With the variant's two
+       configurations and the noise bench at the Sallen-Key's crossings, the run of
+       2026-12-25 took 32 min 32 s even with the trim evaluation halved, which the README
+       gives with what takes the time.
    * - L7. A nearest-edge distance passes a 30 um N+ strip tied at one end.
      - serious
      - layout/rules.py grows the ties until they cover every part of the N+ area outside

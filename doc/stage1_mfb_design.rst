@@ -67,15 +67,14 @@ R1 is the one free choice. More of R1t on chip makes the gain follow the bridge 
 costs noise. ``scripts/stage1_mfb_search.py`` ranks it on the nodal model (every design
 placed at the same code, anchored to the Sallen-Key's noise bench at fast_hot):
 
-======== ======== =================== ============= ======================= ==========================
-R1, kohm R3, kohm C1, C2 at code 0, pF G1, Q at tt   noise at fast_hot       legs 4.5 and 5.5 kohm at
-                                                     (model), nV/rtHz        fast_hot, dB
-======== ======== =================== ============= ======================= ==========================
-4        349      12.03, 6.59         26.6, 3.06    28.2                    +0.67, -0.97
-6        425      9.87, 5.41          26.2, 3.02    29.7                    +0.59, -0.79
-8        501      8.36, 4.58          25.9, 3.02    31.1                    +0.52, -0.67
-10       576      7.26, 3.98          25.7, 3.02    32.5                    +0.47, -0.59
-======== ======== =================== ============= ======================= ==========================
+======== ======== ==================== =========== ================================== ==================================
+R1, kohm R3, kohm C1, C2 at code 0, pF G1, Q at tt noise at fast_hot, nV/rtHz (model) legs 4.5, 5.5 kohm at fast_hot, dB
+======== ======== ==================== =========== ================================== ==================================
+4        349      12.03, 6.59          26.6, 3.06  28.2                               +0.67, -0.97
+6        425      9.87, 5.41           26.2, 3.02  29.7                               +0.59, -0.79
+8        501      8.36, 4.58           25.9, 3.02  31.1                               +0.52, -0.67
+10       576      7.26, 3.98           25.7, 3.02  32.5                               +0.47, -0.59
+======== ======== ==================== =========== ================================== ==================================
 
 4 kohm lost the gain row with 5.5 kohm legs at slow_hot_low_rc, and 8 kohm cost ota1's loop
 its margin at slow_cold_low_rc (see the notes on the gain row with a bridge 10% high and on
@@ -94,7 +93,31 @@ The note on ota1's loop at -40 C has the runs.
 Corners after trim
 ------------------
 
-.. corners: filled from the signoff run named below
+Each corner is trimmed at 27 C and 3.3 V with its own process and passives, as the tester
+does it, and then run at its own temperature and supply. The chain bench at every corner
+of the talmox_mfb and crossings_mfb configurations (CI run of 2026-12-25 on a clean clone
+of commit 144a918, modin and ota1 extracted, the rest schematic):
+
+================= ==== ======= ==== ===== ============
+Corner            Code f0, kHz Q    G1    gain_1k, dB
+================= ==== ======= ==== ===== ============
+tt                7    210.2   3.05 24.9  40.61
+slow_cold         3    215.7   3.08 25.5  40.68
+fast_hot          12   203.5   3.01 23.9  39.84
+fast_hot_high_rc  3    208.1   3.18 26.2  40.84
+slow_hot_high_rc  3    206.5   3.16 25.8  40.57
+slow_cold_low_rc  12   210.8   2.94 23.5  40.16
+slow_hot_low_rc   12   200.4   2.95 23.1  39.11
+fast_hot_low_rc   12   202.1   2.98 23.6  39.51
+fast_cold_high_rc 3    218.0   3.11 26.0  40.66
+================= ==== ======= ==== ===== ============
+
+G1 follows R3/R1t, and R1t is half bridge leg, so G1 falls with rppd and the gain is lowest
+hot with bcs passives at 2.7 V (review V2). The spread is 39.11 to 40.84 dB, and G2 = 2.62
+puts its middle at 40.0 dB. The centre lies within 4.6% of 210 kHz everywhere, lowest at
+slow_hot_low_rc. ota1's loop keeps at least 57.1 deg over codes 0, 7 and 15
+(slow_cold_low_rc), and the model's 1 kHz gain lies within 0.06 dB of the chain's at the
+three sign-off corners.
 
 Source resistance
 -----------------
@@ -133,4 +156,20 @@ lands at 207.8 kHz and 39.86 dB, and ff trims to code 7 and lands at 200.6 kHz a
 Noise
 -----
 
-.. noise: filled from the signoff run named below
+The noise bench (same CI run, an estimate from .noise with first-order folding) reads 24.81
+nV/rtHz at tt, 22.05 at slow_cold and 30.16 at fast_hot, and 31.80 at worst over the
+crossings (slow_hot_low_rc), against the Sallen-Key's 46.85 at fast_hot and 52.15 at
+slow_hot_high_rc. The shares at 210 kHz, input-referred:
+
+================ ====== ===== ===== ===== ======= ====
+Corner           bridge ota1  R3    R1    stage 2 XRO
+================ ====== ===== ===== ===== ======= ====
+tt               12.88  10.27 10.59 9.73  2.97    0.07
+fast_hot         14.83  13.55 11.65 10.72 3.78    0.09
+slow_hot_low_rc  14.83  13.92 11.68 10.72 4.06    0.09
+slow_hot_high_rc 14.83  13.97 12.67 11.87 3.71    0.13
+================ ====== ===== ===== ===== ======= ====
+
+Four shares of about the same size lead, and none of them is boosted with Q. XRO sits inside
+ota1's loop and adds almost nothing at S1. The model folds 29.42 nV/rtHz at fast_hot
+(stage 1 alone, without the later blocks).

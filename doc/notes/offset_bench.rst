@@ -23,22 +23,35 @@ about 320 CPU-minutes, more than CI's 30 minutes on 8 cores allow. The noise flo
 the bench was measured on the nominal part at tt (schematic, ``chain.stepped_output`` at
 code 7, no mismatch):
 
-======== ====== ========== ===== ======
-Settling reltol Offset, uV Gain  CPU, s
-======== ====== ========== ===== ======
+======== ====== ========== ====== ======
+Settling reltol Offset, uV Gain   CPU, s
+======== ====== ========== ====== ======
 200 us   1e-4   0.0032     100.22 138
 100 us   1e-4   0.0066     100.18 106
 200 us   1e-3   0.0116     100.22 81
 100 us   1e-3   0.0160     100.19 55
-======== ====== ========== ===== ======
+======== ====== ========== ====== ======
 
 The offset bench now settles for 100 us and runs at reltol 1e-3. Its floor of 0.016 uV is
 0.02% of the specification's 100 uV, and the gain moves by 0.04%. The supply bench keeps
 200 us and reltol 1e-4, because its figure is a difference of two runs.
 
-With the variant the row runs in a third configuration. The offset bench now settles for
-60 us and averages 10 chop periods in each window. On the nominal part at tt (modin and
-ota1 extracted, reltol 1e-3, code 7) the offset read -0.009 uV against -0.063 uV with
-100 us and 20 periods, the gain 102.33 against 103.27, and the run took 20 s against 36 s.
-The gain reads 0.9% low because the output low-pass has not quite settled, which moves the
-offset by the same 0.9% of itself.
+With the variant the row runs in a third configuration, so each window now averages 10
+chop periods in place of 20, and the settling stays at 100 us. Shorter settling was tried
+and left. On the first mismatch sample of the talmox configuration at tt (its own header
+and cells from a signoff run, modin and ota1 extracted, reltol 1e-3, code 7):
+
+======== ======= ========== ====== ======
+Settling Periods Offset, uV Gain   CPU, s
+======== ======= ========== ====== ======
+200 us   20      -0.083     104.77
+100 us   20      -0.123     104.73
+100 us   10      -0.160     104.69 27
+80 us    20      -0.226     104.63 32
+60 us    10      -1.060     103.87 20
+======== ======= ========== ====== ======
+
+The runs without a CPU time were not timed. On the nominal part the 60 us run had looked as
+good as the 100 us one (-0.009 against -0.063 uV). With mismatch it read 1 uV off, because
+the chopped offsets of ota1 and ota2 are still settling in the output low-pass, so the
+bench keeps 100 us.

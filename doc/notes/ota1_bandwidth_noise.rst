@@ -1,5 +1,5 @@
 ota1: bandwidth short at fast_hot, noise on the limit at tt
-==========================================================
+===========================================================
 
 The first ota1 drew 41 uA with a 1.5 um input pair. ``benches/blocks/ota1_open.sp``
 (schematic) gave a gain-bandwidth of 33 MHz at tt but 26.8 MHz at fast_hot, measured as
