@@ -215,7 +215,7 @@ before it was built.
      - C1/C2 is the trimbank's unit ratio (1.82), the larger units on C1 (X to M) and the
        smaller on C2 (X to Y). The bank takes its unit sizes as parameters, 6.3% of each
        capacitor at code 0, as the Sallen-Key has.
-     - ``stage1_mfb_ac.sp`` at tt (schematic): G1 26.6, 26.2 and 26.0 and Q 3.12, 3.06
+     - ``stage1_mfb_ac.sp`` at tt (schematic): G1 25.3, 25.0 and 24.8 and Q 3.13, 3.06
        and 3.02 at codes 0, 7 and 15.
    * - V2. G1 follows rppd through R3/R1t, and the switch and ota1 slow down hot, so the
        variant's lowest gain is hot at 2.7 V with bcs passives, which no corner ran.
@@ -235,7 +235,7 @@ before it was built.
    * - V4. The MN feedthrough now adds to the band-pass output, so the chain is about
        G2 (1 + 1.62 G1), and a G2 taken from the Sallen-Key's plan lands high.
      - minor
-     - G2 is 2.51 (rf 883u), set from the chain bench at the nine corners.
+     - G2 is 2.62 (rf 945u), set from the chain bench at the nine corners.
      - chain at every corner and crossing of the variant.
    * - V5. With a 0 ohm source R1t falls to the on-chip part, Q rises and D3's rule
        cannot be met without about 17 kohm on chip.
@@ -253,7 +253,7 @@ before it was built.
        at -40 C).
      - pm_stage1 over codes 0, 7 and 15 at every corner and crossing of the variant, ota1
        extracted; the Sallen-Key's rows are unchanged. The planted fault
-       ``stage1_mfb_isolation_bypassed`` fails pm_stage1 in crossings_mfb.toml.
+       ``stage1_mfb_isolation_default_size`` fails pm_stage1 in crossings_mfb.toml.
 
 The variant as built
 --------------------
@@ -287,7 +287,7 @@ and worked cases through them by hand, without simulation.
        band-pass does not carry.
      - serious
      - Stage 2 reads the network's own node, and the loop is opened behind the resistor.
-       The model's error on the 1 kHz gain fell from 0.139 to 0.058 dB at slow_cold.
+       The model's error on the 1 kHz gain fell from 0.139 to 0.059 dB at slow_cold.
      - model_gain at every corner; chain bp_centre.
    * - B3. The gain with 5.5 kohm legs at ss, rppd -10%, 125 C, 2.7 V was not shown for
        R1 = 6 kohm, and a hand estimate put it 0.2 dB above the limit.

@@ -52,8 +52,8 @@ When R1 was raised to 8 kohm for the source range (see the stage-1 design note o
 variant), the margin at slow_cold_low_rc fell back to 52.7 deg with 8 kohm of isolation
 (ota1 extracted), and a larger resistor bought little there (54.0 to 56.5 deg for 8 to
 20 kohm, schematic). The higher impedances of the whole network cost margin, so R1 went to
-6 kohm and the isolation to 12 kohm. ``signoff sim`` of the loops bench then gives at least
-56.8 deg over the crossings (slow_cold_low_rc) and 59.2 deg over the sign-off corners
-(fast_hot), ota1 extracted. With the resistor bypassed (the planted fault
-``stage1_mfb_isolation_bypassed``) the schematic keeps 47.9 deg at fast_cold_high_rc and
-49.7 deg at slow_cold.
+6 kohm and the isolation to 12 kohm. In the CI run of 2026-12-25 the loops bench gives at
+least 57.1 deg over the crossings (slow_cold_low_rc) and 59.3 deg over the sign-off corners
+(fast_hot), ota1 extracted. With the resistor left at the rppd default of about 0.4 kohm
+(the planted fault ``stage1_mfb_isolation_default_size``) the schematic keeps 49.0 deg at
+fast_cold_high_rc and 50.7 deg at slow_cold.

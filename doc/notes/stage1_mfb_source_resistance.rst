@@ -28,5 +28,6 @@ capacitor as in the Sallen-Key.
 
 8 kohm gave -0.80 dB with 5.5 kohm legs at slow_hot_low_rc and cost ota1's loop its margin
 (see the note on ota1's loop at -40 C). 6 kohm is built. With 5.5 kohm legs the chain gives
-38.63 dB at slow_hot_low_rc, and with 4.5 kohm legs 40.95 dB at fast_hot_high_rc, the two
-ends of the corners' spread (``scripts/source_range.py``, modin and ota1 extracted).
+38.06 dB at slow_hot_low_rc, and with 4.5 kohm legs 41.37 dB at fast_hot_high_rc, the two
+ends of the corners' spread (``make source-range TOP=talmox_mfb`` with two corners added,
+modin and ota1 extracted, the built circuit).

@@ -35,7 +35,7 @@ input still gives OUTP above OUTN. Its stage 1 (`spice/stage1_mfb.spice`) has 6 
 on chip behind the bridge leg, C1 from X to ota1's minus input, C2 and R3 (425 kohm) to a
 node behind a 12 kohm isolation resistor on ota1's output, and ota1's plus input on MN.
 There is no positive feedback, so no element's noise is boosted with Q. The trimbank is the
-same cell with smaller units, and stage 2's gain is 2.51 in place of 2.00. The variant's
+same cell with smaller units, and stage 2's gain is 2.62 in place of 2.00. The variant's
 design is in its stage-1 design note (`doc/stage1_mfb_design.rst`).
 
 ## Results
@@ -165,7 +165,8 @@ resistance").
 In `talmox_mfb` the filter has no positive feedback, so it stays stable at any source, and
 the legs set its gain rather than its stability. R1t, the on-chip 6 kohm with the leg and
 switch, sets G1 as R3/R1t and the centre as 1/sqrt(R1t R3), and the trim does not follow
-the bridge. Legs of 4.5 and 5.5 kohm move the trimmed gain by about +0.6 and -0.9 dB. With
+the bridge. Legs of 4.5 and 5.5 kohm move the trimmed gain by +0.5 to +1.0 dB and -0.7
+to -1.1 dB at the five corners of those runs, and the gain row holds over that range. With
 a 0 ohm source Q rises to about 4.4 and ota1's loop keeps 86 deg (`make loops-zero-source
 TOP=talmox_mfb`, tt, schematic). The runs are in the variant's stage-1 design note
 (`doc/stage1_mfb_design.rst`, section "Source resistance").
