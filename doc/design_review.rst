@@ -182,8 +182,8 @@ leave out, and the plan for the drawn core was read again with the changed confi
        100 us at reltol 1e-3. The layout fault is caught by LVS.
      - CI prints each configuration's wall time. The clean-clone run of 2026-12-24 took
        21 minutes on 8 cores, talmox.toml being the last to finish. With the variant's two
-       configurations and the noise bench at the Sallen-Key's crossings, the run of
-       2026-12-25 took 32 min 32 s even with the trim evaluation halved, which the README
+       configurations and the noise bench at the Sallen-Key's crossings, the last run of
+       2026-12-25 took 33 min 51 s even with the trim evaluation halved, which the README
        gives with what takes the time.
    * - L7. A nearest-edge distance passes a 30 um N+ strip tied at one end.
      - serious

@@ -270,16 +270,16 @@ crossings, modin and ota1 configurations end SIGNOFF PASS.
 
 `.ci/run` installs what the project uses and runs `make test`.
 
-CI runs longer than the 30 minutes it aims at. The clean-clone run of 2026-12-25 took
-32 min 32 s on 8 cores, of which the six configurations side by side took 31.5 minutes
-(talmox_mfb 31.5, talmox 30.1, crossings 27.4, crossings_mfb 26.8, modin 17.7, ota1 2.7).
+CI runs longer than the 30 minutes it aims at. The last clean-clone run of 2026-12-25 took
+33 min 51 s on 8 cores, of which the six configurations side by side took 33.0 minutes
+(talmox_mfb 33.0, talmox 31.6, crossings 28.0, crossings_mfb 27.1, modin 22.9, ota1 2.9).
 The two whole-chain configurations take most of it. At each of their corners four command
 benches (chain, noise, supply, model) run the tester's trim search of six transients, the
 model and yield benches add the held responses of every code at 10 rppd and cap_cmim
 conditions, and the offset row runs 30 mismatch samples, in modin's configuration as well.
-The trim evaluation was halved for this run (80 us of settling and 10 periods in place of
-150 us and 20), with the same codes chosen at every corner; the offset bench averages 10
-periods in place of 20 from the run after it.
+The trim evaluation is already half of what it was (80 us of settling and 10 periods in
+place of 150 us and 20, with the same codes chosen at every corner), and the offset bench
+averages 10 periods a window in place of 20.
 
 ## Repository
 
