@@ -166,7 +166,8 @@ In `talmox_mfb` the filter has no positive feedback, so it stays stable at any s
 the legs set its gain rather than its stability. R1t, the on-chip 6 kohm with the leg and
 switch, sets G1 as R3/R1t and the centre as 1/sqrt(R1t R3), and the trim does not follow
 the bridge. Legs of 4.5 and 5.5 kohm move the trimmed gain by +0.5 to +1.0 dB and -0.7
-to -1.1 dB at the five corners of those runs, and the gain row holds over that range. With
+to -1.1 dB at the five corners of those runs (`make source-range TOP=talmox_mfb`, modin
+and ota1 extracted, the rest schematic), and the gain row holds over that range. With
 a 0 ohm source Q rises to about 4.4 and ota1's loop keeps 86 deg (`make loops-zero-source
 TOP=talmox_mfb`, tt, schematic). The runs are in the variant's stage-1 design note
 (`doc/stage1_mfb_design.rst`, section "Source resistance").
