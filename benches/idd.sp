@@ -8,6 +8,7 @@ idd: mean supply current over whole chop periods
 .include spice/demod.spice
 .include spice/lpf.spice
 .include spice/bias.spice
+.include spice/inverter_network.spice
 .include spice/stage1.spice
 .include spice/stage2.spice
 .include spice/inverter.spice

@@ -3,13 +3,15 @@ idd: mean supply current over whole chop periods, multiple-feedback variant
 .include benches/fixture.spice
 .include spice/modin.spice
 .include spice/ota1.spice
-.include spice/trimbank.spice
 .include spice/ota2.spice
 .include spice/demod.spice
 .include spice/lpf.spice
 .include spice/bias.spice
+.include spice/stage1_mfb_network.spice
+.include spice/stage2_mfb_network.spice
+.include spice/inverter_network.spice
 .include spice/stage1_mfb.spice
-.include spice/stage2.spice
+.include spice/stage2_mfb.spice
 .include spice/inverter.spice
 .include spice/talmox_mfb.spice
 

@@ -12,6 +12,7 @@ loops: loop gain of stage 1, stage 2 and the inverter in place, bridge attached
 .include spice/demod.spice
 .include spice/lpf.spice
 .include spice/bias.spice
+.include spice/inverter_network.spice
 .include spice/stage1.spice
 .include spice/stage2.spice
 .include spice/inverter.spice

@@ -20,7 +20,7 @@ GROUPS = [
     ("bridge", ".xtest."),
     ("modin", ".xmodin."),
     ("ota1", ".xstage1.xota."),
-    ("trimbank", ".xstage1.xtrim."),
+    ("trimbank", ".xstage1.xt"),
     ("stage1_r1", ".xstage1.xr1."),
     ("stage1_r2", ".xstage1.xr2."),
     ("stage1_r3", ".xstage1.xr3."),
@@ -35,8 +35,10 @@ GROUPS = [
 
 
 def group_of(generator):
+    # The variant's stage-1 elements sit one level down, in its network cell.
+    path = f".{generator}.".replace(".xstage1.xnet.", ".xstage1.")
     for group, mark in GROUPS:
-        if mark in f".{generator}.":
+        if mark in path:
             return group
     return "other"
 

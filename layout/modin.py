@@ -1,15 +1,12 @@
 #!/usr/bin/env python3
 """Layout of modin, the input chopper, written to build/gds/modin.gds."""
 
+import math
 import pathlib
 import sys
 
-import gdstk
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import pcells  # noqa: E402
-
-OUTPUT = pcells.ROOT / "build" / "gds" / "modin.gds"
+import draw  # noqa: E402
 
 # switches and dummies
 SWITCH = {"w": "16u", "l": "0.45u", "ng": "2"}
@@ -71,7 +68,6 @@ CLOCK_BUS = ["P1", "P2", "P1B", "P2B"]
 ACTIV, POLY, CONT = (1, 0), (5, 0), (6, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 NWELL, PSD, THICK_OXIDE = (31, 0), (14, 0), (44, 0)
-PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 
 # rules and pitches, um
 GAP = 0.6
@@ -82,45 +78,22 @@ COLUMN_PITCH = 0.6
 FIRST_TRACK = 0.7
 EDGE = 1.0
 
-library = gdstk.Library("modin")
-top = gdstk.Cell("modin")
-added = set()
-
-
-def grid(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((grid(min(x0, x1)), grid(min(y0, y1))), (grid(max(x0, x1)), grid(max(y0, y1))),
-                            layer=layer[0], datatype=layer[1]))
-
-
-def pin(layer, name, x0, y0, x1, y1):
-    rect(PIN[layer], x0, y0, x1, y1)
-    centre = (grid((x0 + x1) / 2), grid((y0 + y1) / 2))
-    top.add(gdstk.Label(name, centre, layer=PIN[layer][0], texttype=PIN[layer][1]))
-
-
-def use(kind, **parameters):
-    cell, children = pcells.device(kind, **parameters)
-    for each in [cell] + children:
-        if each.name not in added:
-            added.add(each.name)
-            library.add(each)
-    return cell
+drawing = draw.Drawing("modin")
+grid = draw.snap
+rect = drawing.box
+pin = drawing.pin
+use = drawing.kit_cell
 
 
 def shapes(cell, layer):
-    boxes = [polygon.bounding_box() for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])]
-    return sorted(((x0, y0, x1, y1) for (x0, y0), (x1, y1) in boxes))
+    return sorted((x0, y0, x1, y1) for (x0, y0), (x1, y1) in draw.shapes(cell, layer))
 
 
 def mos(kind, parameters, x, y):
     """Place a transistor with its active area's lower left corner at (x, y)."""
     x, y = grid(x), grid(y)
     cell = use(kind, **parameters)
-    top.add(gdstk.Reference(cell, (x, y)))
+    drawing.place(cell, x, y)
     activ = shapes(cell, ACTIV)
     height = max(box[3] for box in activ)
     width = max(box[2] for box in activ)
@@ -163,7 +136,7 @@ def tap(kind, x0, x1, y, width):
     """A horizontal tap strip from x0 to x1 with its active area's bottom at y."""
     length = grid(x1 - x0)
     cell = use(kind, w=width, l=f"{length:.3f}u")
-    top.add(gdstk.Reference(cell, (grid(x0 + length), grid(y)), rotation=1.5707963267948966))
+    drawing.place(cell, x0 + length, y, rotation=math.pi / 2)
 
 
 # switch row
@@ -313,7 +286,7 @@ y_m, y_a, y_b = signal_tracks["M"], signal_tracks["A"], signal_tracks["B"]
 for net, outer, inner, end in (("MP", edge_left, -0.3, edge_left + 0.5),
                               ("MN", edge_right, 0.3, edge_right - 0.5)):
     rect(METAL2, outer, y_m - half_track, inner, y_m + half_track)
-    pin(METAL2, net, outer, y_m - half_track, end, y_m + half_track)
+    pin(net, METAL2, outer, y_m - half_track, end, y_m + half_track)
 rect(METAL2, edge_left, y_a - half_track, -0.45, y_a + half_track)
 rect(METAL2, 0.45, y_b - half_track, max(signal_span["INP"]) + 0.2, y_b + half_track)
 via2(-0.6, y_a)
@@ -323,8 +296,8 @@ rect(METAL3, -0.6 - half_track, y_b - half_track, 0.75, y_b + half_track)
 rect(METAL2, min(signal_span["INN"]) - 0.2, y_b - half_track, half_track, y_b + half_track)
 rect(METAL2, -half_track, y_b - half_track, half_track, y_a + half_track)
 rect(METAL2, -half_track, y_a - half_track, edge_right, y_a + half_track)
-pin(METAL2, "INP", edge_left, y_a - half_track, edge_left + 0.5, y_a + half_track)
-pin(METAL2, "INN", edge_right - 0.5, y_a - half_track, edge_right, y_a + half_track)
+pin("INP", METAL2, edge_left, y_a - half_track, edge_left + 0.5, y_a + half_track)
+pin("INN", METAL2, edge_right - 0.5, y_a - half_track, edge_right, y_a + half_track)
 
 # substrate and well ties
 tap("ptap1", edge_left, edge_right, 0.0, "0.78u")
@@ -332,21 +305,17 @@ tap("ptap1", edge_left, edge_right, ptap_bottom, "0.78u")
 tap("ntap1", pmos_left, pmos_right, ntap_bottom, "1u")
 for x0 in (edge_left, edge_right - 0.5):
     rect(METAL1, x0, 0.14, x0 + 0.5, ptap_bottom + 0.64)
-pin(METAL1, "VSS", edge_left, 0.14, edge_left + 0.5, 0.64)
-pin(METAL1, "VDD", pmos_left + 0.2, ntap_bottom + 0.08, pmos_left + 1.2, ntap_bottom + 0.92)
+pin("VSS", METAL1, edge_left, 0.14, edge_left + 0.5, 0.64)
+pin("VDD", METAL1, pmos_left + 0.2, ntap_bottom + 0.08, pmos_left + 1.2, ntap_bottom + 0.92)
 rect(NWELL, pmos_left - 0.8, well_bottom, pmos_right + 0.8, p_top + 0.8)
 rect(PSD, pmos_left - 0.18, p_top - tallest(pmos) - 0.4, pmos_right + 0.18, p_top + 0.4)
 
 # clock pins on their columns
 for net in ("CLK", "P1", "P1B", "P2", "P2B"):
     y = n_track[net] if net == "CLK" else (bus_top + min(n_track.values())) / 2
-    pin(METAL3, net, columns[net] - half_track, y - 0.2, columns[net] + half_track, y + 0.2)
+    pin(net, METAL3, columns[net] - half_track, y - 0.2, columns[net] + half_track, y + 0.2)
 
 # one thick-oxide region over every device and tie
 rect(THICK_OXIDE, edge_left - 0.3, -0.3, edge_right + 0.3, p_top + 0.8)
 
-library.add(top)
-OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-library.write_gds(str(OUTPUT))
-(x0, y0), (x1, y1) = top.bounding_box()
-print(f"modin: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+drawing.write()

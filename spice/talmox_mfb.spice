@@ -15,7 +15,7 @@ XMODIN INP INN MP MN CLK P1 P1B P2 P2B VDD VSS modin
 XSTAGE1 MP MN OA1 FB1 TRIM3 TRIM2 TRIM1 TRIM0 VBP1 VDD VSS stage1_mfb_loop
 
 * second stage and its inverted copy
-XSTAGE2 FB1 OA2 FB2 VBP2 VDD VSS stage2_loop rf=945u
+XSTAGE2 FB1 OA2 FB2 VBP2 VDD VSS stage2_mfb_loop
 XINVERTER FB2 OA3 FB3 VCM VBP2 VDD VSS inverter_loop
 
 * demodulator and output filter

@@ -10,8 +10,9 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "talmox.limits.toml"
-LEAVES = ["modin", "ota1", "trimbank", "ota2", "demod", "lpf", "bias"]
-PARENTS = ["stage1", "stage1_mfb", "stage2", "inverter", "talmox", "talmox_mfb"]
+LEAVES = ["modin", "ota1", "trimbank", "ota2", "demod", "lpf", "bias", "stage1_mfb_network",
+          "stage2_mfb_network", "inverter_network"]
+PARENTS = ["stage1", "stage1_mfb", "stage2", "stage2_mfb", "inverter", "talmox", "talmox_mfb"]
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FAILURE_MARKS = (

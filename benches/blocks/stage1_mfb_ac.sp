@@ -2,7 +2,7 @@ stage1_mfb AC: band-pass centre, Q and peak gain at one trim code, bridge attach
 .param code=7
 .param rleg=5k rswitch=0.7k
 .include spice/stage1_mfb.spice
-.include spice/stage2.spice
+.include spice/stage2_mfb.spice
 
 * bridge: two legs at VDD/2 plus and minus half the signal, modulator switch in series
 VDDA VDD 0 {vdd}
@@ -33,7 +33,7 @@ RT0 TS0 T0 1k
 VCODE CODE 0 {code}
 
 XS1 MP MN S1 T3 T2 T1 T0 VBP1 VDD 0 stage1_mfb
-XS2 S1 S2 VBP2 VDD 0 stage2
+XS2 S1 S2 VBP2 VDD 0 stage2_mfb
 
 .control
 set num_threads=1

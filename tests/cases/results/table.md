@@ -5,7 +5,7 @@
 | input noise with the 10 kohm source, mean over 100 Hz to 5 kHz; estimate from .noise with first-order folding | at most 40 | 47.39 | nV/rtHz | fast_hot | 34.72 | 47.39 | missed on the schematic |
 | residual input-referred offset, untrimmed, 10 kohm source: mean plus and minus 3 sigma | at least -100, at most 100 | 0.10648 | uV | tt, 3sigma of 30 samples | -0.10605 | 0.10648 | met on the schematic |
 | input-referred output shift between 2.7 V and 3.6 V supply, nominal devices | at most 40 | 0.05075 | uV | fast_hot | 0.0004131 | 0.05075 | met on the schematic |
-| phase margin of the first-stage OTA's loop in its Sallen-Key band-pass | at least 50 | 64.16 | deg | tt | 64.16 | 68.58 | met on the schematic |
+| phase margin of the first-stage OTA's loop in its band-pass (Sallen-Key or multiple-feedback), least over trim codes 0, 7 and 15, bridge attached | at least 50 | 64.16 | deg | tt | 64.16 | 68.58 | met on the schematic |
 | phase margin of the second-stage non-inverting amplifier's loop | at least 50 | 71.88 | deg | fast_hot | 71.88 | 75.64 | met on the schematic |
 | phase margin of the unity-gain inverting copy's loop | at least 50 | 72.58 | deg | fast_hot | 72.58 | 85.48 | met on the schematic |
 | mean supply current over whole chop periods, reference current included | at most 70 | 65.894 | uA | tt | 65.894 | 65.894 | met on the schematic |
