@@ -23,6 +23,12 @@ XC1A X M cap_cmim w=58.0u l=58.0u
 XC1B X M cap_cmim w=58.0u l=58.0u
 XC2 X FB cap_cmim w=60.7u l=60.7u
 
+* MN held at the loop's crossover, 2 pF
+* ota1's plus input sits on MN behind the bridge leg and switch, and through the input pair's
+* gate capacitance MN followed M near 15 MHz. With 10 kohm legs the loop kept only 46 deg
+* hot at low R and C. With this capacitor every loop keeps 50 deg up to 20 kohm legs.
+XCMN MN VSS cap_cmim w=36.5u l=36.5u
+
 * trim, 0.64 pF on C1 (B units) and 0.35 pF on C2 (A units) per LSB
 * Each unit is 6.3% of its code-0 capacitor. The switches sit on the low-impedance side
 * (M and FB), and their width follows the bit, so on-resistance against the bit's
