@@ -3,7 +3,7 @@ CORNER ?= tt
 TOP ?= talmox
 export PYTHONDONTWRITEBYTECODE = 1
 
-.PHONY: all chain trim model gmid layout extract rules pictures datasheet noise-levers mfb-search folding-check tests test signoff loops-zero-source source-range clean
+.PHONY: all chain trim model gmid layout extract rules pictures datasheet noise-levers mfb-search folding-check tests test signoff loops-zero-source loops-legs source-range clean
 
 all: chain
 
@@ -20,19 +20,26 @@ model:
 gmid:
 	$(PYTHON) scripts/gmid.py
 
+# Drawn blocks, and those of them whose MOS fingers are merged back after extraction
 BLOCKS = modin ota1
+MERGED = modin ota1
+DRAWN = build/extracted/drawn.spice
 
 layout:
 	for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
 
-# Magic's netlist of each drawn block, from signoff, with its parallel fingers merged
+# Magic's netlist of each drawn block, from signoff, with its parallel fingers merged, and all
+# of them in one file for the make targets that simulate the drawn macro
 extract: layout
 	for block in $(BLOCKS); do \
 		signoff extract layout/extract.toml $$block > build/extracted-$$block.log 2>&1 \
 			|| { cat build/extracted-$$block.log; exit 1; }; \
+	done
+	for block in $(MERGED); do \
 		$(PYTHON) layout/fingers.py build/extracted/$$block.spice \
 			build/extracted/$$block.merged.spice || exit 1; \
 	done
+	cat $(foreach block,$(BLOCKS),build/extracted/$(block)$(if $(filter $(block),$(MERGED)),.merged).spice) > $(DRAWN)
 
 rules: layout
 	$(PYTHON) layout/rules.py $(BLOCKS:%=build/gds/%.gds)
@@ -57,9 +64,7 @@ mfb-search:
 # The noise bench's folding estimate against a transient with seeded input noise, at
 # fast_hot with the drawn blocks extracted: two seeds side by side, about an hour.
 folding-check: extract
-	mkdir -p build/folding_check
-	cat build/extracted/modin.merged.spice build/extracted/ota1.merged.spice > build/folding_check/drawn.spice
-	SIGNOFF_NETLIST=$(CURDIR)/build/folding_check/drawn.spice $(PYTHON) scripts/folding_check.py --corner fast_hot
+	SIGNOFF_NETLIST=$(CURDIR)/$(DRAWN) $(PYTHON) scripts/folding_check.py --corner fast_hot
 
 tests:
 	$(PYTHON) -m pytest -q tests
@@ -82,10 +87,18 @@ loops-zero-source:
 SOURCE_CORNERS ?= fast_hot slow_hot_low_rc slow_cold_low_rc
 
 source-range: extract
-	mkdir -p build/source_range
-	cat build/extracted/modin.merged.spice build/extracted/ota1.merged.spice > build/source_range/drawn.spice
 	$(PYTHON) scripts/source_range.py --top $(TOP) --corners $(SOURCE_CORNERS) --legs 4500 5500 \
-		--netlist build/source_range/drawn.spice --jobs 4
+		--netlist $(DRAWN) --jobs 4
+
+# Every loop's margin against the bridge legs at the variant's corners and crossings, drawn
+# blocks extracted (about 3 minutes on 8 cores)
+LEGS_CORNERS ?= tt slow_cold fast_hot fast_hot_high_rc slow_hot_high_rc slow_cold_low_rc \
+	slow_hot_low_rc fast_hot_low_rc fast_cold_high_rc
+LEGS ?= 0.001 2500 5000 7500 10000 12500 15000 20000 25000
+
+loops-legs: extract
+	$(PYTHON) scripts/loops_legs.py --top talmox_mfb --corners $(LEGS_CORNERS) --legs $(LEGS) \
+		--netlist $(DRAWN) --jobs 8
 
 clean:
 	rm -rf build

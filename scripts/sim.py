@@ -3,6 +3,7 @@
 
 import argparse
 import pathlib
+import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
@@ -21,6 +22,7 @@ def main():
     parser.add_argument("--cap", choices=("typ", "wcs", "bcs"), help="override the cap_cmim corner")
     parser.add_argument("--param", action="append", default=[],
                         help="NAME=VALUE, a .param placed last so it overrides the deck's own")
+    parser.add_argument("--netlist", help="netlist of drawn blocks, in place of their schematics")
     parser.add_argument("--out", help="run folder (default build/sim/DECK/CORNER)")
     args = parser.parse_args()
 
@@ -30,9 +32,22 @@ def main():
     out = pathlib.Path(args.out or f"build/sim/{deck.stem}/{args.corner}")
     out.mkdir(parents=True, exist_ok=True)
 
-    # leaves the deck does not include itself
-    blocks = "\n".join(f".include {spice.ROOT / 'spice' / leaf}.spice" for leaf in spice.LEAVES
-                       if f"spice/{leaf}.spice" not in body)
+    # drawn blocks first, then the leaves that neither they nor the deck define
+    drawn = set()
+    blocks = []
+    if args.netlist:
+        netlist = pathlib.Path(args.netlist).resolve()
+        if not netlist.is_file():
+            print(f"no netlist {netlist}", file=sys.stderr)
+            sys.exit(1)
+        drawn = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist.read_text(),
+                                                     re.IGNORECASE | re.MULTILINE)}
+        body = "\n".join(line for line in body.splitlines()
+                         if not any(line.strip() == f".include spice/{leaf}.spice" for leaf in drawn))
+        blocks.append(f".include {netlist}")
+    blocks += [f".include {spice.ROOT / 'spice' / leaf}.spice" for leaf in spice.LEAVES
+               if leaf not in drawn and f"spice/{leaf}.spice" not in body]
+    blocks = "\n".join(blocks)
     overrides = []
     if args.temp is not None:
         overrides.append(f".temp {args.temp}")
