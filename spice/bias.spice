@@ -37,14 +37,4 @@ XRL4 L1 VSS VSS rppd w=0.5u l=487u b=0
 * VCM filter, 5 pF to each rail so VCM follows VDD/2 at all frequencies
 XCV1 VCM VSS cap_cmim w=58u l=58u
 XCV2 VCM VDD cap_cmim w=58u l=58u
-
-Cw_X0 X0 VSS 1f
-Cw_X1 X1 VSS 1f
-Cw_X2 X2 VSS 1f
-Cw_U1 U1 VSS 2f
-Cw_U2 U2 VSS 2f
-Cw_U3 U3 VSS 2f
-Cw_L1 L1 VSS 2f
-Cw_L2 L2 VSS 2f
-Cw_L3 L3 VSS 2f
 .ends bias

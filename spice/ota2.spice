@@ -4,10 +4,13 @@
 * tail, 2 units (gm/ID 13, L 2u)
 XMT TAIL VBP VDD VDD sg13_hv_pmos w=20u l=2u ng=2
 
-* input pair, bulk on the tail to drop the body effect (gm/ID 19, L 1u)
-* PLUS drives the output side because the second stage inverts.
-XM1 D1 MINUS TAIL TAIL sg13_hv_pmos w=20u l=1u ng=2
-XM2 X PLUS TAIL TAIL sg13_hv_pmos w=20u l=1u ng=2
+* input pair, two instances a side for a common-centroid layout (gm/ID 19, L 1u)
+* Bulks sit on the tail to drop the body effect. PLUS drives the output side because the
+* second stage inverts.
+XM1A D1 MINUS TAIL TAIL sg13_hv_pmos w=10u l=1u ng=1
+XM1B D1 MINUS TAIL TAIL sg13_hv_pmos w=10u l=1u ng=1
+XM2A X PLUS TAIL TAIL sg13_hv_pmos w=10u l=1u ng=1
+XM2B X PLUS TAIL TAIL sg13_hv_pmos w=10u l=1u ng=1
 
 * mirror load (gm/ID 11, L 2u)
 XM3 D1 D1 VSS VSS sg13_hv_nmos w=2u l=2u ng=1
@@ -22,9 +25,4 @@ XM7 OUT VBP VDD VDD sg13_hv_pmos w=40u l=2u ng=4
 * met a singular matrix at the middle node.
 XRZ X Z VSS rppd w=0.5u l=100u b=0
 XCC Z OUT cap_cmim w=15u l=15u
-
-Cw_TAIL TAIL VSS 3f
-Cw_D1 D1 VSS 2f
-Cw_X X VSS 3f
-Cw_Z Z VSS 1f
 .ends ota2
