@@ -5,7 +5,7 @@ The plan was reviewed twice before design work, by readers who had only the spec
 and the plan. They worked concrete cases through it by hand and reported the faults below,
 each with the case that fails. The first table is the first review (D1 to D9), the second
 the later cases (R1 to R4), the third the review of the crossings and the drawn core
-(L1 to L7), the fourth the review of the multiple-feedback variant's plan (V1 to V6) and
+(L1 to L7), the fourth the review of the multiple-feedback variant's plan (V1 to V7) and
 the last the review of that variant as built (B1 to B5). "Covered by" names the sign-off
 row, bench or run that shows the fix; where that run has not been made yet, the row says
 so.
@@ -254,6 +254,18 @@ before it was built.
      - pm_stage1 over codes 0, 7 and 15 at every corner and crossing of the variant, ota1
        extracted; the Sallen-Key's rows are unchanged. The planted fault
        ``stage1_mfb_isolation_default_size`` fails pm_stage1 in crossings_mfb.toml.
+   * - V7. The variant's stage-1 loop loses margin as the bridge legs grow: with 10 kohm
+       legs it kept 45.7 deg at slow_hot_low_rc and under 50 deg at five of the nine corners,
+       and 7.5 kohm legs (a sensor arm at three times its partner) left 0.4 deg.
+     - serious
+     - The cause is MN, which held ota1's plus input only through the leg, so the input
+       pair's gate capacitance dragged it after M near the crossover. A 2 pF cap_cmim from
+       MN to VSS in the stage-1 network holds it. Every loop now keeps 50 deg at every corner
+       with legs from 0 to 20 kohm. Over the variant's nine corners gain_1k moved by at most
+       0.04 dB, bp_centre by 0.05 kHz and noise by 0.17 nV/rtHz (note on ota1's loop with
+       larger bridge legs).
+     - ``make loops-legs``, recorded in that note and in the datasheet's source range;
+       pm_stage1 at every corner and crossing.
 
 The variant as built
 --------------------
