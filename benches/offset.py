@@ -15,17 +15,10 @@ from talmox import bench, chain  # noqa: E402
 
 TYPICAL_CODE = {"talmox": 7, "talmox_mfb": 7}
 
-# The row runs 30 samples in three configurations, so each sample is kept short. Against a
-# 100 uV limit, 100 us of settling, 10 periods and reltol 1e-3 cost under 0.1 uV (see the
-# offset note).
-SETTLE = 100e-6
-PERIODS = 10
-RELTOL = 1e-3
-
 
 def main(arguments):
     code = TYPICAL_CODE[bench.top]
-    output, gain = chain.stepped_output(code, name="offset", settle=SETTLE, reltol=RELTOL, periods=PERIODS)
+    output, gain = chain.stepped_output(code, name="offset")
     if not gain > 0:
         raise ValueError(f"gain {gain:.4g} is not positive")
     print(f"offset_code = {code}")

@@ -31,29 +31,41 @@ def trimmed_code(log):
     return code
 
 
-def transient_gains(code, vdc, vac1=0.0, vac2=0.0, window=1e-3, vdd=None, name="gain", leg=bench.LEG):
+def transient_gains(code, vdc, vac1=0.0, vac2=0.0, window=1e-3, vdd=None, name="gain", leg=bench.LEG,
+                    settle=SETTLE):
     """DC gain and tone gains of the whole chain at the corner, from one transient.
 
     The window holds whole periods of the chop clock and of both tones, so each
-    component is read without the others.
+    component is read without the others. A DC gain alone needs only the stepped runs'
+    settling.
     """
     workdir = folder(name)
     deck = bench.deck(f"chain transient {name}", corner(), code=code, vdc=vdc, vac1=vac1,
                       vac2=vac2, vdd=vdd, leg=leg, workdir=workdir,
-                      body=bench.transient(SETTLE + window, ["outp", "outn"], "out.dat"))
+                      body=bench.transient(settle + window, ["outp", "outn"], "out.dat"))
     run = spice.run(deck, workdir)
     times, outp, outn = (np.array(column) for column in zip(*spice.read_wrdata(run / "out.dat", 3)))
     output = outp - outn
     periods = round(window * bench.CHOP)
-    result = {"dc": measure.average(times, output, SETTLE, 1 / bench.CHOP, periods) / vdc}
+    result = {"dc": measure.average(times, output, settle, 1 / bench.CHOP, periods) / vdc}
     for label, amplitude, frequency in (("f1", vac1, 1e3), ("f2", vac2, 5e3)):
         if amplitude:
             cycles = round(window * frequency)
-            result[label] = measure.tone(times, output, frequency, SETTLE, cycles)[0] / amplitude
+            result[label] = measure.tone(times, output, frequency, settle, cycles)[0] / amplitude
     return result
 
 
-def stepped_output(code, vdd=None, vdc=1e-3, name="step", settle=SETTLE, reltol=1e-4, periods=20):
+# Zero-then-step runs of the offset and supply rows. Against 200 us, reltol 1e-4 and 20
+# periods a window, 100 us, reltol 1e-3 and 10 periods read the nominal part's output within
+# 0.016 uV input-referred and its gain within 0.04% (see the offset note), at a third of
+# the run time. Both rows judge figures in tens of microvolts.
+STEP_SETTLE = 100e-6
+STEP_RELTOL = 1e-3
+STEP_PERIODS = 10
+
+
+def stepped_output(code, vdd=None, vdc=1e-3, name="step", settle=STEP_SETTLE, reltol=STEP_RELTOL,
+                   periods=STEP_PERIODS):
     """Output with zero input, then the gain from a step of vdc, in one transient."""
     first = settle
     step = first + periods / bench.CHOP + 5e-6

@@ -104,6 +104,33 @@ def netlist():
     return "\n".join(lines)
 
 
+def definition(name):
+    """Device lines of one leaf's subcircuit as simulated: from the netlist signoff gives when it
+    defines the leaf, else from the leaf's schematic. Continuation lines are joined."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    sources = [pathlib.Path(given)] if given else []
+    sources.append(ROOT / "spice" / f"{name}.spice")
+    for path in sources:
+        if not path.is_file():
+            raise SimulationError(f"no netlist {path}")
+        lines = []
+        for line in path.read_text().splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        inside = None
+        for line in lines:
+            words = line.split()
+            if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+                inside = []
+            elif words and words[0].lower() == ".ends" and inside is not None:
+                return inside
+            elif inside is not None and words and not words[0].startswith("*"):
+                inside.append(line)
+    raise SimulationError(f"no subcircuit {name} in {', '.join(str(path) for path in sources)}")
+
+
 def spiceinit_dir(workdir):
     given = os.environ.get("SPICE_USERINIT_DIR")
     if given:
