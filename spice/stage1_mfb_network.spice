@@ -14,7 +14,24 @@ XR1 MP X VSS rppd w=1u l=23.08u b=0
 XRO O OA VSS rppd w=1u l=46.43u b=0
 
 * feedback resistor, 425 kohm, sets Q near 3 with R1 and the leg
-XR3 M FB VSS rppd w=0.5u l=830.7u b=0
+* Drawn as 16 straight units in series. The unit length counts their contact heads, so the
+* total is that of 830.7 um in one piece.
+XR3_1 FB r3_1 VSS rppd w=0.5u l=51.66u b=0
+XR3_2 r3_1 r3_2 VSS rppd w=0.5u l=51.66u b=0
+XR3_3 r3_2 r3_3 VSS rppd w=0.5u l=51.66u b=0
+XR3_4 r3_3 r3_4 VSS rppd w=0.5u l=51.66u b=0
+XR3_5 r3_4 r3_5 VSS rppd w=0.5u l=51.66u b=0
+XR3_6 r3_5 r3_6 VSS rppd w=0.5u l=51.66u b=0
+XR3_7 r3_6 r3_7 VSS rppd w=0.5u l=51.66u b=0
+XR3_8 r3_7 r3_8 VSS rppd w=0.5u l=51.66u b=0
+XR3_9 r3_8 r3_9 VSS rppd w=0.5u l=51.66u b=0
+XR3_10 r3_9 r3_10 VSS rppd w=0.5u l=51.66u b=0
+XR3_11 r3_10 r3_11 VSS rppd w=0.5u l=51.66u b=0
+XR3_12 r3_11 r3_12 VSS rppd w=0.5u l=51.66u b=0
+XR3_13 r3_12 r3_13 VSS rppd w=0.5u l=51.66u b=0
+XR3_14 r3_13 r3_14 VSS rppd w=0.5u l=51.66u b=0
+XR3_15 r3_14 r3_15 VSS rppd w=0.5u l=51.66u b=0
+XR3_16 r3_15 M VSS rppd w=0.5u l=51.66u b=0
 
 * C1 (10.1 pF, X to M) and C2 (5.5 pF, X to S1) at code 0
 * C1/C2 is the trim units' ratio, so every bit moves both by the same fraction and Q
@@ -75,14 +92,4 @@ XTCB3g X B3 cap_cmim w=20.5u l=20.5u
 XTCB3h X B3 cap_cmim w=20.5u l=20.5u
 XTSB3 B3 T3 M VSS sg13_hv_nmos w=16u l=0.45u ng=8
 
-Cw_X X VSS 10f
-Cw_M M VSS 5f
-Cw_A0 A0 VSS 1f
-Cw_B0 B0 VSS 1f
-Cw_A1 A1 VSS 2f
-Cw_B1 B1 VSS 2f
-Cw_A2 A2 VSS 3f
-Cw_B2 B2 VSS 3f
-Cw_A3 A3 VSS 4f
-Cw_B3 B3 VSS 4f
 .ends stage1_mfb_network
