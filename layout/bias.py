@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Layout of bias, the bias and VCM generator, written to build/gds/bias.gds."""
 
+import math
 import pathlib
 import sys
 
@@ -18,15 +19,17 @@ DIVIDER = {"w": 0.5, "l": 487}          # XRU1..4, XRL1..4, each
 
 # Each divider resistor is drawn as straight segments in series. A joint adds two contact
 # heads, about 0.276 um of body at any width, so the segments are shortened by that much per
-# joint to keep the schematic's resistance.
-SEGMENTS = 10
+# joint to keep the schematic's resistance. Every drawn segment is a device of its own in the
+# extracted netlist and slows every transient of the chain, so we keep their number low.
+SEGMENTS = 2
 HEAD = 0.276
 SEGMENT = snap((DIVIDER["l"] - (SEGMENTS - 1) * HEAD) / SEGMENTS)
 RESISTOR_PITCH = 1.4
 
-# The upper (U) and lower (L) halves share one row as L U U L groups, so a gradient along
-# the row moves both halves alike and VCM stays at VDD/2.
-GROUP = "LUUL"
+# The upper (U) and lower (L) halves share one stack of horizontal bars as U L L U groups,
+# common-centroid across the stack, so a gradient moves both halves alike and VCM stays at
+# VDD/2.
+GROUP = "ULLU"
 
 # self-cascode columns, left to right: reference in the middle, a dummy at each end
 COLUMNS = ["d", "1", "0", "2", "d"]
@@ -173,68 +176,83 @@ drawing.box("Metal5", well_x1 - 2.5, vdd_y, cb1[0], vdd_y + 1.0)
 drawing.box("Metal5", cb1[2], vbp_y["VBP2"] + 3.0, cb2[0], cb2[3])
 drawing.pin("VDD", "Metal2", LOW_X, vdd_y, LOW_X + 1.0, vdd_y + 1.0)
 
-# VCM filter above, its bottom plates VSS (left) and VDD (right), and the divider under it
-ROW_Y = max(cb1[3], cb2[3], vdd_y + 1.7) + 1.6
-cv1 = capacitor(FILTER, 0, ROW_Y)
-cv2 = capacitor(FILTER, cv1[2] + 0.6 + 0.6 + 0.6, ROW_Y)
-drawing.box("Metal5", cv2[0] + 2.0, cb1[3], cb1[2], ROW_Y + 0.6)
-drawing.box("TopMetal1", cv1[2] - 2.0, ROW_Y + 20.0, cv2[0] + 2.0, ROW_Y + 24.0)
+# VCM filter right of the decoupling caps: XCV2 beside XCB2, whose VDD plate it shares, and
+# XCV1 with its VSS plate at the right end
+cv2 = capacitor(FILTER, cb2[2] + 0.6 + 1.2, 0)
+cv1 = capacitor(FILTER, cv2[2] + 0.6 + 1.2, 0)
+drawing.box("Metal5", cb2[2], cb2[1], cv2[0], cb2[3])
+drawing.box("TopMetal1", cv2[2] - 2.0, cv2[1] + 20.0, cv1[0] + 2.0, cv2[1] + 24.0)
 
-div_y = snap(ROW_Y + 0.6 + (cv1[3] - cv1[1] - SEGMENT) / 2)
-resistor = drawing.kit_cell("rppd", w=um(DIVIDER["w"]), l=um(SEGMENT), b="0")
+# divider bars above the device block, running under every capacitor
 count = 8 * SEGMENTS
+BAR_X = LOW_X
+BAR_Y = snap(vdd_y + 1.7 + 2.0)
+resistor = drawing.kit_cell("rppd", w=um(DIVIDER["w"]), l=um(SEGMENT), b="0")
 kinds = [GROUP[index % len(GROUP)] for index in range(count)]
-xs = [LOW_X + index * RESISTOR_PITCH for index in range(count)]
-for x in xs:
-    drawing.place(resistor, x, div_y)
-ends = {"low": (div_y - 0.43, div_y - 0.13), "high": (div_y + SEGMENT + 0.13, div_y + SEGMENT + 0.43)}
+ys = [BAR_Y + (count - 1 - index) * RESISTOR_PITCH for index in range(count)]
+for y in ys:
+    drawing.place(resistor, BAR_X + SEGMENT, y, rotation=math.pi / 2)
+
+
+def pad(position, side):
+    """Metal1 of a bar's contact head at its left or right end."""
+    y = ys[position]
+    x = BAR_X - 0.43 if side == "left" else BAR_X + SEGMENT + 0.13
+    return x, y + 0.02, x + 0.3, y + DIVIDER["w"] - 0.02
 
 
 def join(first, second, side):
-    """Two segments' ends joined, in Metal1 when they are neighbours, else over Metal2."""
-    y0, y1 = ends[side]
-    a, b = sorted((xs[first], xs[second]))
+    """Two bars' ends joined, in Metal1 when they are neighbours, else over Metal2."""
+    x0, y0, x1, y1 = pad(max(first, second), side)
+    y1 = pad(min(first, second), side)[3]
     if abs(first - second) == 1:
-        drawing.box("Metal1", a + 0.02, y0, b + DIVIDER["w"] - 0.02, y1)
+        drawing.box("Metal1", x0, y0, x1, y1)
         return
-    for x in (a, b):
-        drawing.stack(x + 0.02, y0, x + DIVIDER["w"] - 0.02, y1, 1, 2)
-    drawing.box("Metal2", a + 0.02, y0, b + DIVIDER["w"] - 0.02, y1)
+    for position in (first, second):
+        drawing.stack(*pad(position, side), 1, 2)
+    drawing.box("Metal2", x0, y0, x1, y1)
 
 
-# Each half is one chain through its own positions, starting on the low side: the L chain
-# from VSS on the left to VCM on the right, the U chain from VCM back to VDD.
+# Each half is one chain of bars from the top down, joined at the right and left ends in
+# turn, so both of its ends are on the left: the U chain from VCM to VDD, the L chain from
+# VCM to VSS.
 chains = {}
-for half in "LU":
+for half in "UL":
     positions = [index for index, kind in enumerate(kinds) if kind == half]
     chains[half] = positions
     for step, (first, second) in enumerate(zip(positions, positions[1:])):
-        join(first, second, "high" if step % 2 == 0 else "low")
-vss_end, vcm_low = chains["L"][0], chains["L"][-1]
-vcm_high, vdd_end = chains["U"][-1], chains["U"][0]
-join(vcm_low, vcm_high, "low")
+        join(first, second, "right" if step % 2 == 0 else "left")
+join(chains["U"][0], chains["L"][0], "left")
 
-low0, low1 = ends["low"]
-drawing.box("Metal1", STRAP_X, low0, xs[vss_end] + DIVIDER["w"] - 0.02, low1)
-drawing.stack(STRAP_X, low0 - 0.25, STRAP_X + 0.8, low1 + 0.25, 1, 3)
-x = xs[vdd_end]
-drawing.stack(x + 0.02, low0, x + DIVIDER["w"] - 0.02, low1, 1, 2)
-drawing.box("Metal2", x + 0.02, vdd_y, x + DIVIDER["w"] - 0.02, low1)
+# VDD down to the unit tap's Metal2
+x0, y0, x1, y1 = pad(chains["U"][-1], "left")
+drawing.stack(x0, y0, x1, y1, 1, 2)
+drawing.box("Metal2", x0, vdd_y, x1, y1)
+drawing.box("Metal2", x0, vdd_y, LOW_X + 1.0, vdd_y + 1.0)
 
-# VCM out to a column right of the filter, up to both top plates
-x = xs[max(vcm_low, vcm_high)]
-vcm_x = cv2[2] + 0.6 + 1.2
-drawing.stack(x + 0.02, low0, x + DIVIDER["w"] - 0.02, low1, 1, 2)
-drawing.box("Metal2", x + 0.02, low0, vcm_x + 1.64, low1)
-drawing.stack(vcm_x, low0 - 0.67, vcm_x + 1.64, low1 + 0.67, 2, 6)
-drawing.box("TopMetal1", cv2[2] - 2.0, low0 - 0.67, vcm_x + 1.64, low1 + 0.67)
-drawing.pin("VCM", "Metal2", vcm_x - 1.0, low0, vcm_x, low1)
+# VSS out to the strap
+x0, y0, x1, y1 = pad(chains["L"][-1], "left")
+vss_top = y1 + 0.2
+drawing.box("Metal1", STRAP_X, y0, x1, y1)
+drawing.stack(STRAP_X, y0 - 0.2, STRAP_X + 0.8, vss_top, 1, 3)
 
-# VSS strap up the left edge: both rails, the divider's end and the left filter's plate
+# VCM up to a TopMetal1 strap above the bars, into XCV2's top plate
+x0, y0, x1, y1 = pad(chains["U"][0], "left")
+vcm_y = snap(ys[0] + 1.4)
+drawing.stack(x0, y0, x1, y1, 1, 2)
+drawing.box("Metal2", x0, y0, x1, vcm_y)
+drawing.stack(x0, vcm_y, x0 + 1.64, vcm_y + 4.0, 2, 6)
+drawing.box("TopMetal1", x0, vcm_y, cv2[0] + 2.0, vcm_y + 4.0)
+drawing.pin("VCM", "Metal2", x0, vcm_y, x0 + 1.64, vcm_y + 1.0)
+
+# VSS strap up the left edge to both rails and the divider's end, and along the bottom
+# rail in Metal2 to XCV1's plate
 rail_spans = [(RAIL, RAIL + 1.0), (TOP_RAIL, TOP_RAIL + 1.0)]
 for low, high in rail_spans:
     drawing.stack(STRAP_X, low, STRAP_X + 0.8, high, 1, 2)
-strap(drawing, STRAP_X, RAIL, low1 + 0.25, rail_spans)
-drawing.stack(STRAP_X, ROW_Y + 1.0, STRAP_X + 0.8, ROW_Y + 3.0, 3, 5)
+strap(drawing, STRAP_X, RAIL, vss_top, rail_spans)
+plate_x = cv1[0] - 0.6
+drawing.box("Metal2", STRAP_X, RAIL, plate_x + 0.6, RAIL + 1.0)
+drawing.stack(plate_x, RAIL, plate_x + 0.6, RAIL + 1.0, 2, 5)
 
 drawing.write()
