@@ -10,15 +10,23 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# Parallel jobs of each run (one job a corner or sample). The two whole-chain configurations
-# take the most CPU time with the model and yield benches and the faults, and ask for every
-# core, because they run on alone once the others are done.
-JOBS = {"talmox": 8, "talmox_mfb": 8, "crossings": 4, "crossings_mfb": 6, "modin": 3, "ota1": 1}
+# Parallel jobs of each run (one job a corner or sample), longest runs first. The two
+# whole-chain configurations take the most CPU time and ask for every core, because they run
+# on alone once the others are done. The drawn cells' own configurations are short and run
+# at a lower priority, so that they fill the gaps rather than hold the long runs back.
+JOBS = {"talmox_mfb": 8, "talmox": 8, "crossings_mfb": 6, "crossings": 4, "modin": 3, "lpf": 3,
+        "demod": 2, "stage1_mfb_network": 2, "bias": 1, "ota2": 1, "stage2_mfb_network": 1,
+        "inverter_network": 1, "ota1": 1}
+LONG = ("talmox_mfb", "talmox", "crossings_mfb", "crossings", "modin")
+LOWER_PRIORITY = 5
 
 
 def configurations():
-    return sorted(path for path in (ROOT / "signoff").glob("*.toml")
-                  if not path.name.endswith(".limits.toml") and path.name != "library.toml")
+    found = [path for path in (ROOT / "signoff").glob("*.toml")
+             if not path.name.endswith(".limits.toml") and path.name != "library.toml"]
+    order = list(JOBS)
+    return sorted(found, key=lambda path: (order.index(path.stem) if path.stem in order else len(order),
+                                           path.stem))
 
 
 def main():
@@ -35,8 +43,10 @@ def main():
     for path in found:
         jobs = min(JOBS.get(path.stem, 1), cores)
         log = open(logs / f"{path.stem}.log", "w")
-        process = subprocess.Popen(["signoff", "run", str(path.relative_to(ROOT)), "-j", str(jobs)],
-                                   cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        command = ["signoff", "run", str(path.relative_to(ROOT)), "-j", str(jobs)]
+        if path.stem not in LONG:
+            command = ["nice", "-n", str(LOWER_PRIORITY)] + command
+        process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
         running[path.stem] = (process, log, jobs)
 
     finished = {}
