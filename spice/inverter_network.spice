@@ -11,5 +11,4 @@ XRF FB M VSS rppd w=0.5u l=973u b=0
 XCIN IN M cap_cmim w=8.2u l=8.2u
 XCF FB M cap_cmim w=8.2u l=8.2u
 
-Cw_M M VSS 3f
 .ends inverter_network

@@ -15,10 +15,4 @@ XRN4 N3 OUTN VSS rppd w=0.5u l=227u b=0
 XCA OUTP OUTN cap_cmim w=73u l=73u
 XCB OUTN OUTP cap_cmim w=73u l=73u
 
-Cw_P1 P1 VSS 2f
-Cw_P2 P2 VSS 2f
-Cw_P3 P3 VSS 2f
-Cw_N1 N1 VSS 2f
-Cw_N2 N2 VSS 2f
-Cw_N3 N3 VSS 2f
 .ends lpf
