@@ -21,8 +21,8 @@ gmid:
 	$(PYTHON) scripts/gmid.py
 
 # Drawn blocks, and those of them whose MOS fingers are merged back after extraction
-BLOCKS = modin ota1 ota2 bias stage1_mfb_network stage2_mfb_network
-MERGED = modin ota1 ota2 bias stage1_mfb_network
+BLOCKS = modin ota1 ota2 bias demod lpf inverter_network stage1_mfb_network stage2_mfb_network
+MERGED = modin ota1 ota2 bias demod stage1_mfb_network
 DRAWN = build/extracted/drawn.spice
 
 layout:
