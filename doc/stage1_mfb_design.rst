@@ -34,16 +34,19 @@ model, against 1.75 times in the Sallen-Key.
      - 5.54 pF at code 0, plus 0.349 pF per LSB
      - X and S1
    * - R3
-     - 425 kohm rppd
+     - 425 kohm rppd, drawn as 16 units
      - M and S1
    * - XRO
      - 12 kohm rppd
      - ota1's output and S1
+   * - CMN
+     - 2.0 pF cap_cmim
+     - MN and VSS
    * - ota1
      - the Sallen-Key's cell, unchanged
      - MN (plus), M (minus)
    * - stage 2
-     - G2 = 2.62 (rf 945u)
+     - G2 = 2.625 (RF and RG as 13 and 8 units of 72.6 um)
      -
 
 How the values were found
@@ -140,11 +143,17 @@ fast_cold_high_rc 3    40.46 dB, 222.6 kHz        40.58 dB, 213.6 kHz
 ================= ==== ========================== ==========================
 
 The gain row holds from 4.5 to 5.5 kohm a leg at every corner run, with 0.06 dB to spare at
-slow_hot_low_rc. At fast_cold_high_rc the centre sits 6% high with 4.5 kohm legs, so the
+slow_hot_low_rc. These runs predate CMN and G2 = 2.625. At fast_cold_high_rc the centre sits 6% high with 4.5 kohm legs, so the
 gain falls there on both sides of 5 kohm. With a 0 ohm source (1 mohm legs) at tt and code
 7, ``stage1_mfb_ac.sp`` gives f0 277 kHz, Q 4.38 and G1 47 (schematic), and ota1's loop
 keeps 86.2 deg over codes 0, 7 and 15 (``make loops-zero-source TOP=talmox_mfb``,
 schematic). The chain's gain against the legs at tt is in the datasheet.
+
+ota1's loop does depend on the legs, through MN. Its plus input sits behind the leg and the
+switch, and near the 15 MHz crossover the input pair's gate capacitance drags MN after M. As
+first built, the loop fell under 50 deg with legs above 7.5 kohm, so CMN (2 pF from MN to
+VSS) now holds MN there. Every loop then keeps 50 deg at every corner and crossing with legs
+from 0 to 20 kohm (note on ota1's loop with larger bridge legs, ``make loops-legs``).
 
 The trim steps are 6.3% of each capacitor, as in the Sallen-Key, and half a step is about
 2.6% of f0 at the high-RC corners, which trim to codes 3 and 4. Two mixed corners that no

@@ -55,10 +55,9 @@ def latch_start(modin, hold):
 
 
 def transient(stop, nodes, datafile, step=10e-9, maxstep=50e-9, reltol=1e-3):
-    """Transient that writes the named nodes. Gain runs take reltol 1e-3 (0.04% on the gain,
-    twice as fast); offset and supply-shift runs need 1e-4. A 1 Tohm shunt on every node
-    (under 4 pA) helps the solver through the clock edges; spice.run tries other settings
-    when a run still stops."""
+    """Transient that writes the named nodes, at reltol 1e-3 unless asked for 1e-4. A 1 Tohm
+    shunt on every node (under 4 pA) helps the solver through the clock edges; spice.run tries
+    other settings when a run still stops."""
     saves = " ".join(f"v({node})" for node in nodes)
     options = {1e-3: spice.TRANSIENT_OPTIONS[0], 1e-4: spice.TRANSIENT_OPTIONS[1]}[reltol]
     return f"""\

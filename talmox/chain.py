@@ -57,8 +57,8 @@ def transient_gains(code, vdc, vac1=0.0, vac2=0.0, window=1e-3, vdd=None, name="
 
 # Zero-then-step runs of the offset and supply rows. Against 200 us, reltol 1e-4 and 20
 # periods a window, 100 us, reltol 1e-3 and 10 periods read the nominal part's output within
-# 0.016 uV input-referred and its gain within 0.04% (see the offset note), at a third of
-# the run time. Both rows judge figures in tens of microvolts.
+# 0.3 uV input-referred and its gain within 0.04% (the offset note and the note on the charge
+# tolerance), at a small part of the run time. Both rows judge figures in tens of microvolts.
 STEP_SETTLE = 100e-6
 STEP_RELTOL = 1e-3
 STEP_PERIODS = 10

@@ -147,8 +147,12 @@ def spiceinit_dir(workdir):
 # Integration settings tried in turn when a bench transient stops on 'timestep too small'.
 # The kit's MOS models stop like this at the chopper's clock edges, at random points in the
 # run and for any one setting, so the bench moves on to the next setting and reports it.
+# The first takes a charge tolerance of 1 pC. With the default 10 fC the step control chased
+# the femtofarad parasitics of the extracted cells and a trim evaluation took three times as
+# long, for gains that agree within 0.06% and an offset within 0.3 uV (note on the charge
+# tolerance).
 TRANSIENT_OPTIONS = (
-    ".options method=gear reltol=1e-3 rshunt=1e12",
+    ".options method=gear reltol=1e-3 rshunt=1e12 chgtol=1e-12",
     ".options method=gear reltol=1e-4 rshunt=1e12",
     ".options method=trap reltol=1e-4 rshunt=1e12",
     ".options method=gear reltol=1e-4",

@@ -1,0 +1,40 @@
+Whole-chain transients and the charge tolerance
+================================================
+
+With every cell of the variant drawn, one configuration of the whole chain (talmox_mfb, run
+alone on 8 cores) took 99.5 CPU-minutes: 18 for the model bench, 18 for the chain, 27 for the
+30 offset samples and the rest for supply, noise, yield, idd and loops. The thirteen
+configurations would have come to about 350 CPU-minutes, some 45 minutes of CI.
+
+Cause
+-----
+
+ngspice's step control holds the truncation error of every node's charge to reltol times
+that charge plus chgtol, 10 fC by default. The extracted cells bring hundreds of nodes of a
+few femtofarads (joints of resistor units, their floating bodies, wiring), and on those the
+10 fC floor set the step rather than the chop clock or the signal. A trim evaluation (tt,
+code 7, 128 us, all cells drawn) needed 5822 time points.
+
+Fix
+---
+
+The first set of transient options takes chgtol = 1e-12, so the step follows the clock
+edges and the 50 ns ceiling. Each figure below is one run at tt, all cells drawn, CPU time of
+one ngspice process:
+
+================================ ================== ================== ========
+Run                              chgtol 1e-14       chgtol 1e-12       CPU
+================================ ================== ================== ========
+trim evaluation, code 7          109.162            109.143            23 / 7 s
+trim evaluation, code 3          51.123             51.151             21 / 7 s
+chain, gain at 1 kHz             40.7346 dB         40.7362 dB         174 / 62 s
+chain, gain at 5 kHz             39.7253 dB         39.7272 dB
+chain, droop at 5 kHz            1.0093 dB          1.0090 dB
+offset run, input-referred       0.371 uV           0.081 uV           44 / 18 s
+offset run, gain                 109.330            109.346
+================================ ================== ================== ========
+
+The same offset run at reltol 1e-4 with the default chgtol reads 0.281 uV, so both settings
+lie within 0.2 uV of it against the specification's 100 uV. chgtol of 3e-13 stopped on
+'timestep too small' in the offset run, and 1e-13 read -0.070 uV, so neither was taken. The
+retries of ``talmox/spice.py`` still fall back to reltol 1e-4 at the default chgtol.

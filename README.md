@@ -34,8 +34,10 @@ In `talmox_mfb` stage 1 inverts, so the demodulator takes S2B and S2 crossed, an
 input still gives OUTP above OUTN. Its stage 1 (`spice/stage1_mfb.spice`) has 6 kohm of R1
 on chip behind the bridge leg, C1 from X to ota1's minus input, C2 and R3 (425 kohm) to a
 node behind a 12 kohm isolation resistor on ota1's output, and ota1's plus input on MN.
-There is no positive feedback, so no element's noise is boosted with Q. The trimbank is the
-same cell with smaller units, and stage 2's gain is 2.62 in place of 2.00. The variant's
+There is no positive feedback, so no element's noise is boosted with Q. A 2 pF capacitor
+holds MN at the loop's crossover, so the loop keeps its margin with larger bridge legs. The
+trim units are the Sallen-Key's with smaller sizes, and stage 2's gain is 2.625 in place of
+2.00. Its parents keep only an OTA and a network cell each, and all of it is drawn. The variant's
 design is in its stage-1 design note (`doc/stage1_mfb_design.rst`).
 
 ## Results
@@ -120,23 +122,49 @@ Figures from `signoff run` of each configuration in the CI run of 2026-12-25 on 
 
 ## Drawn blocks
 
-modin and ota1 are drawn by short gdstk scripts (`layout/modin.py`, `layout/ota1.py`) that
-place the kit's PCells and wire them. Every configuration simulates them from Magic's
-extraction (capacitance only), with the parallel fingers merged back into multi-finger
-devices so that the transients run as fast as from the schematics
-(`layout/fingers.py`). The other blocks are simulated from their schematics.
+Every device of `talmox_mfb` is drawn. Nine cells are each drawn by a short gdstk script in
+`layout/` that places the kit's PCells and wires them, and the parents (`stage1_mfb`,
+`stage2_mfb`, `inverter`) keep only an OTA and one network cell each. Every configuration
+simulates the drawn cells from Magic's extraction (capacitance only). The whole-chain
+configurations take the netlists that `make extract` writes, with parallel fingers merged back
+into multi-finger devices (`layout/fingers.py`), and each cell's own configuration takes
+Magic's netlist of its layout as signoff extracts it.
 
-| Block | Size | Area | Matching | LU.b margin | Wide-metal spacing margin |
+| Cell | Size | Area | Matching | LU.b margin | Wide-metal spacing margin |
 |---|---|---|---|---|---|
 | modin | 47.5 x 38.9 um | 1846 um2 | switches and dummies mirror-symmetric about the MP/MN axis, no phase wire crosses MP or MN | 9.78 um | 1.35 um (Metal1) |
 | ota1 | 130.1 x 57.9 um | 7537 um2 | input pair ABBA over BAAB with end dummies, mirror interdigitated, PLUS and MINUS wired alike | 9.50 um | 0.58 um (Metal1), 0.36 um (Metal2 to 5) |
+| ota2 | 39.9 x 51.4 um | 2054 um2 | input pair as a cross-coupled quad with end dummies, mirror as one two-finger device between dummies | 16.20 um | 0.58 um (Metal1), 0.36 um (Metal2 to 5) |
+| bias | 246.1 x 59.2 um | 14569 um2 | self-cascodes in columns with end dummies, the divider's 16 bars in U L L U groups | 15.00 um | 0.80 um (Metal1), 0.54 um (Metal2 to 5) |
+| demod | 11.1 x 16.5 um | 183 um2 | four transmission gates mirror-symmetric about the A/B axis, phase buses symmetric | 15.47 um | none to measure |
+| lpf | 98.1 x 233.9 um | 22943 um2 | arms interleaved ABBA ABBA with end dummies, capacitor halves side by side with opposite plates | no N+ | 0.72 um (Metal1), 0.36 um (Metal2 to 5) |
+| inverter_network | 43.4 x 118.8 um | 5149 um2 | arms of 10 units interleaved ABBA with end dummies, capacitors side by side about M | no N+ | 0.72 um (Metal1), 0.16 um (Metal2 to 5) |
+| stage1_mfb_network | 258.5 x 178.4 um | 46104 um2 | X on every top plate and away from the trim and clock lines, trim bits interleaved symmetrically, M and FB apart behind a VSS track, R3 in 16 units | 16.37 um | 0.81 um (Metal1), 0.08 um (Metal2 to 5) |
+| stage2_mfb_network | 153.3 x 188.7 um | 28925 um2 | RF and RG as 13 and 8 equal units interleaved mirror-symmetric, the 33 pF as four MIMs | no N+ | 1.96 um (Metal2 to 5) |
 
 Areas are signoff's figures, and the margins come from `make rules`, our own measure of
-the two rules beside the kit's DRC (which signoff runs and both blocks pass).
+the two rules beside the kit's DRC (which signoff runs and every cell passes). The kit
+allows at most 5625 um2 in one MIM (MIM.g), a rule of its full deck that signoff's does not
+run, so the 33 pF coupling capacitor is drawn as four.
 
-![modin](doc/layout_modin.png)
+| Cell | Configurations that simulate it from its layout | Own configuration and row |
+|---|---|---|
+| modin, ota1, ota2, bias, demod, lpf, inverter_network | talmox, crossings, talmox_mfb, crossings_mfb | modin (offset), ota1 (pm_stage1), ota2 (pm_stage2), bias (supply_current), demod (function_tt), lpf (band_edge), inverter_network (pm_inverter) |
+| stage1_mfb_network, stage2_mfb_network | talmox_mfb, crossings_mfb | stage1_mfb_network (pm_stage1), stage2_mfb_network (pm_stage2) |
 
-![ota1](doc/layout_ota1.png)
+In `talmox_mfb` only the wiring between the cells is still an estimate (the `Cw_` lines of
+the parents), until the macro is assembled. `talmox` shares seven of the cells and keeps its
+own stage-1 network, trimbank and stage-2 resistors and coupling capacitor as schematics,
+because their sizes differ from the variant's.
+
+| | |
+|---|---|
+| ![modin](doc/layout_modin.png) | ![ota1](doc/layout_ota1.png) |
+| ![ota2](doc/layout_ota2.png) | ![demod](doc/layout_demod.png) |
+| ![inverter_network](doc/layout_inverter_network.png) | ![lpf](doc/layout_lpf.png) |
+| ![stage1_mfb_network](doc/layout_stage1_mfb_network.png) | ![stage2_mfb_network](doc/layout_stage2_mfb_network.png) |
+
+![bias](doc/layout_bias.png)
 
 ## Pins
 
@@ -246,19 +274,21 @@ every row of the specification at every corner. Only a last line of SIGNOFF PASS
 Sallen-Key misses the noise row at fast_hot, which stands in `signoff/pending` with its best
 figure and is recorded as out of reach by three attempts on record. The
 multiple-feedback variant's configurations, `talmox_mfb` and `crossings_mfb`, and the
-crossings, modin and ota1 configurations end SIGNOFF PASS.
+configurations of the nine drawn cells end SIGNOFF PASS, and `crossings.toml` ends SIGNOFF
+OPEN with the Sallen-Key's noise row alone pending.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the trim search and the whole chain at typical, and prints the trim code, the gains and the band-pass centre |
-| `make test` | runs the project's tests, draws and extracts modin and ota1, measures the kit's rules on them, then runs `signoff run` on every configuration in `signoff/` side by side |
+| `make test` | runs the project's tests, draws and extracts the nine drawn cells, measures the kit's rules on them, then runs `signoff run` on every configuration in `signoff/` side by side |
 | `make trim` | the tester procedure at typical |
-| `make layout` | draws modin and ota1 into `build/gds` |
-| `make extract` | Magic's netlists of the drawn blocks (through `signoff extract`), with their parallel fingers merged |
-| `make rules` | the least margin of LU.b and of the wide-metal spacing rules on each drawn block |
+| `make layout` | draws the nine cells into `build/gds` |
+| `make extract` | Magic's netlists of the drawn cells (through `signoff extract`), with their parallel fingers merged, and all of them in `build/extracted/drawn.spice` |
+| `make rules` | the least margin of LU.b and of the wide-metal spacing rules on each drawn cell |
 | `make pictures` | the layout pictures in `doc/` |
 | `make gmid` | gm/ID sweeps of sg13_hv_nmos and sg13_hv_pmos into `build/gmid`, plot in `doc/gmid.png` |
 | `make loops-zero-source` | the loop-gain bench with a 0 ohm source |
+| `make loops-legs` | every loop's phase margin against the bridge legs from 0 to 25 kohm at the variant's nine corners, drawn cells extracted (about 3 minutes) |
 | `make source-range` | the chain bench with bridge legs of 4.5 and 5.5 kohm at three corners, trimmed with 5 kohm, drawn blocks extracted (about 15 minutes) |
 | `make model` | the model bench at typical (`CORNER=` for another): block runs, the model, and the transistor chain's own trim and gain |
 | `make datasheet` | the datasheet's plots and its table of characteristics from the last signoff run (`RUN=` names that run) |
@@ -286,11 +316,11 @@ averages 10 periods a window in place of 20.
 
 | Folder | Content |
 |---|---|
-| `spice/` | one block a file: leaves modin, ota1, trimbank, ota2, demod, lpf, bias; parents stage1, stage1_mfb, stage2, inverter, talmox, talmox_mfb |
-| `layout/` | one gdstk script a drawn block (modin, ota1), the kit's PCells, the finger merge of extracted netlists, and the rules measure |
+| `spice/` | one block a file: leaves modin, ota1, trimbank, ota2, demod, lpf, bias, inverter_network, stage1_mfb_network, stage2_mfb_network; parents stage1, stage1_mfb, stage2, stage2_mfb, inverter, talmox, talmox_mfb |
+| `layout/` | one gdstk script a drawn cell, their shared drawing helpers (`draw.py`), the kit's PCells, the finger merge of extracted netlists, and the rules measure |
 | `benches/` | the sign-off benches (chain, noise, offset, supply, loops, idd, model, yield), the tester fixture, and block benches in `benches/blocks/` |
 | `talmox/` | trim search, measurements, ngspice runner, stage 1's nodal model, the block simulations and the model of errors and noise |
-| `scripts/` | gm/ID sweeps, stage-1 search and corner runs, the noise levers and the folding check, a deck runner, the results table, the datasheet, the layout pictures, the side-by-side signoff runs |
+| `scripts/` | gm/ID sweeps, stage-1 search and corner runs, the noise levers and the folding check, a deck runner, the loops against the bridge legs, the results table, the datasheet, the layout pictures, the side-by-side signoff runs |
 | `tests/` | tests of the measurement, netlist and rules code; test decks in `tests/cases/`; the planted faults in `tests/faults/` |
 | `doc/` | datasheet and its plots, stage-1 design note, review of the plan, notes on design failures, layout pictures |
-| `signoff/` | the locked limits, the configurations (talmox, crossings, modin, ota1), the shared library keys and the pending list |
+| `signoff/` | the locked limits, the configurations (talmox, crossings, talmox_mfb, crossings_mfb and one for each drawn cell), the shared library keys, each drawn cell's layout keys in `signoff/cells/`, and the pending list |
