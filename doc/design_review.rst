@@ -260,8 +260,9 @@ before it was built.
      - serious
      - The cause is MN, which held ota1's plus input only through the leg, so the input
        pair's gate capacitance dragged it after M near the crossover. A 2 pF cap_cmim from
-       MN to VSS in the stage-1 network holds it. Every loop now keeps 50 deg at every corner
-       with legs from 0 to 20 kohm. Over the variant's nine corners gain_1k moved by at most
+       MN to VSS in the stage-1 network holds it. Every loop then kept 50 deg at every corner
+       with legs from 0 to 20 kohm, and with every cell drawn and extracted from 0 to 10 kohm
+       (50.7 deg at slow_hot_low_rc). Over the variant's nine corners gain_1k moved by at most
        0.04 dB, bp_centre by 0.05 kHz and noise by 0.17 nV/rtHz (note on ota1's loop with
        larger bridge legs).
      - ``make loops-legs``, recorded in that note and in the datasheet's source range;

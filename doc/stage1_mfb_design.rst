@@ -153,7 +153,8 @@ ota1's loop does depend on the legs, through MN. Its plus input sits behind the 
 switch, and near the 15 MHz crossover the input pair's gate capacitance drags MN after M. As
 first built, the loop fell under 50 deg with legs above 7.5 kohm, so CMN (2 pF from MN to
 VSS) now holds MN there. Every loop then keeps 50 deg at every corner and crossing with legs
-from 0 to 20 kohm (note on ota1's loop with larger bridge legs, ``make loops-legs``).
+from 0 to 20 kohm with the network's schematic, and from 0 to 10 kohm with every cell drawn
+and extracted (note on ota1's loop with larger bridge legs, ``make loops-legs``).
 
 The trim steps are 6.3% of each capacitor, as in the Sallen-Key, and half a step is about
 2.6% of f0 at the high-RC corners, which trim to codes 3 and 4. Two mixed corners that no

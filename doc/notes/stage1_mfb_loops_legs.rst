@@ -65,6 +65,23 @@ Legs, kohm Least, deg At
 
 Every loop keeps 50 deg at every corner with legs from 0 to 20 kohm.
 
+With every cell drawn and extracted the same run gives less, because the drawn network puts
+its plates' capacitance on X, M and FB (254, 132 and 117 fF at code 0 against the
+schematic's 30, 53 and 53 fF):
+
+========== ========== ==========================
+Legs, kohm Least, deg At
+========== ========== ==========================
+0          61.4       slow_cold_low_rc (stage 2)
+5          57.4       slow_hot_low_rc
+10         50.7       slow_hot_low_rc
+12.5       48.7       slow_hot_low_rc
+20         44.1       slow_hot_low_rc
+========== ========== ==========================
+
+Every loop of the drawn variant keeps 50 deg at every corner with legs from 0 to 10 kohm,
+twice the specified source. The datasheet's source range gives this figure.
+
 The other rows were run with the capacitor by ``signoff sim`` of the chain, noise, supply and
 loops benches on the talmox_mfb and crossings_mfb configurations (modin and ota1 extracted,
 the rest schematic), against the clean-clone CI run before it. Over the nine corners gain_1k

@@ -197,7 +197,9 @@ the bridge. Legs of 4.5 and 5.5 kohm move the trimmed gain by +0.5 to +1.0 dB an
 to -1.1 dB at the five corners of those runs (`make source-range TOP=talmox_mfb`, modin
 and ota1 extracted, the rest schematic), and the gain row holds over that range. With
 a 0 ohm source Q rises to about 4.4 and ota1's loop keeps 86 deg (`make loops-zero-source
-TOP=talmox_mfb`, tt, schematic). The runs are in the variant's stage-1 design note
+TOP=talmox_mfb`, tt, schematic). Every loop keeps 50 deg at every corner and crossing with
+legs from 0 to 10 kohm, twice the specified source (`make loops-legs`, every cell drawn and
+extracted). The runs are in the variant's stage-1 design note
 (`doc/stage1_mfb_design.rst`, section "Source resistance").
 
 ## Trim and tester procedure
