@@ -253,7 +253,9 @@ before it was built.
        at -40 C).
      - pm_stage1 over codes 0, 7 and 15 at every corner and crossing of the variant, ota1
        extracted; the Sallen-Key's rows are unchanged. The planted fault
-       ``stage1_mfb_isolation_default_size`` fails pm_stage1 in crossings_mfb.toml.
+       ``stage1_mfb_isolation_default_size`` failed pm_stage1 in crossings_mfb.toml. It now
+       patches the drawn network and is caught by LVS, because with the MN capacitor of V7 the
+       loop keeps 57 deg at slow_cold without the resistor (a listed miss of the row).
    * - V7. The variant's stage-1 loop loses margin as the bridge legs grow: with 10 kohm
        legs it kept 45.7 deg at slow_hot_low_rc and under 50 deg at five of the nine corners,
        and 7.5 kohm legs (a sensor arm at three times its partner) left 0.4 deg.

@@ -56,4 +56,6 @@ variant), the margin at slow_cold_low_rc fell back to 52.7 deg with 8 kohm of is
 least 57.1 deg over the crossings (slow_cold_low_rc) and 59.3 deg over the sign-off corners
 (fast_hot), ota1 extracted. With the resistor left at the rppd default of about 0.4 kohm
 (the planted fault ``stage1_mfb_isolation_default_size``) the schematic keeps 49.0 deg at
-fast_cold_high_rc and 50.7 deg at slow_cold.
+fast_cold_high_rc and 50.7 deg at slow_cold. Since the 2 pF from MN to VSS (note on ota1's
+loop with larger bridge legs) the drawn network without the resistor keeps 57.1 deg at
+slow_cold and 61.0 deg at fast_hot, so the resistor now buys margin rather than the row.

@@ -166,6 +166,24 @@ because their sizes differ from the variant's.
 
 ![bias](doc/layout_bias.png)
 
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and
+each must turn a passing check into a failing one.
+
+| Fault | Patches | Configuration | Caught by |
+|---|---|---|---|
+| trimbank_bit3_unswitched | `spice/trimbank.spice` | talmox | trim_yield (the model's yield) |
+| talmox_mfb_demod_unswapped | `spice/talmox_mfb.spice` | demod | function_tt |
+| ota1_driver_gate_via | `layout/ota1.py` | ota1 | lvs |
+| ota2_miller_default_size | `layout/ota2.py` | ota2 | pm_stage2 |
+| stage1_mfb_trim_unit_net | `layout/stage1_mfb_network.py` | stage1_mfb_network | lvs |
+| stage1_mfb_isolation_default_size | `layout/stage1_mfb_network.py` | stage1_mfb_network | lvs |
+
+One miss is listed: the isolation resistor at the PCell default used to fail pm_stage1, and
+since the 2 pF on MN the loop keeps 57.1 deg at slow_cold without it, so only LVS catches
+that slip now.
+
 ## Pins
 
 | Pin | Direction | Description |
