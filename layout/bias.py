@@ -38,15 +38,6 @@ DRAIN = {"0": "IREF", "1": "VBP1", "2": "VBP2"}
 drawing = Drawing("bias")
 
 
-def tie_dummy(device):
-    """Gate bar widened over every strip and joined to them, so the dummy is shorted."""
-    x0, y0, x1, y1 = device.bar()
-    edge = device.at(device.device.height)
-    drawing.box("Metal1", device.strips[0] - 0.08, y0, device.strips[-1] + 0.08, y1)
-    for strip in device.strips:
-        drawing.box("Metal1", strip - 0.08, edge, strip + 0.08, y0 if not device.flip else y1)
-
-
 def mim(cell):
     """The MIM box of a kit capacitor, in the cell's own coordinates."""
     (x0, y0), (x1, y1) = max(shapes(cell, (36, 0)),
@@ -102,7 +93,7 @@ for kind, bottom, top in columns:
             for strip in range(len(device.strips)):
                 drawing.box("Metal1", device.strips[strip] - 0.08, min(device.y, rail),
                             device.strips[strip] + 0.08, max(device.y, rail))
-            tie_dummy(device)
+            device.tie_dummy()
         continue
     bottom.to_rail(0, RAIL + 0.5)
     for device in (bottom, top):

@@ -5,7 +5,8 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from draw import Device, Drawing, Placed, snap, strap, um  # noqa: E402
+from draw import (Device, Drawing, Placed, pair_buses, pair_gates, pair_well_ties, snap,  # noqa: E402
+                  strap, tail_and_load, um)
 
 # device sizes in um, as in the schematic
 PAIR = {"w": 120, "l": 1, "ng": 12}     # XM1A..D and XM2A..D, each
@@ -56,59 +57,17 @@ for name, y, flip, order in (("low", ROW_LOW, False, "dBAABd"), ("high", ROW_HIG
 ARRAY_X1 = x - GAP
 RIGHT_X, RIGHT_TAIL = ARRAY_X1 + 1.0, ARRAY_X1 + 2.5
 
-buses = {}
-for name, placed in rows.items():
-    first = placed[1][1]
-    spans = {"TAIL": first.band(0.06, 0.26), "X": first.band(0.4, 0.6), "D2": first.band(0.74, 0.94)}
-    buses[name] = spans
-    drawing.box("Metal2", LEFT_TAIL, spans["TAIL"][0], RIGHT_TAIL + 0.8, spans["TAIL"][1])
-    drawing.box("Metal2", ARRAY_X, spans["X"][0], RIGHT_X + 0.8, spans["X"][1])
-    drawing.box("Metal2", LEFT_D2, spans["D2"][0], ARRAY_X1, spans["D2"][1])
-    for kind, device in placed:
-        drain = {"A": "X", "B": "D2", "d": "TAIL"}[kind]
-        for strip in range(len(device.strips)):
-            device.tap(strip, spans["TAIL"] if strip % 2 == 0 else spans[drain])
-        if kind == "d":
-            x0, y0, x1, y1 = device.bar()
-            edge = device.at(device.device.height)
-            drawing.box("Metal1", device.strips[0] - 0.08, y0, device.strips[-1] + 0.08, y1)
-            for strip in device.strips:
-                drawing.box("Metal1", strip - 0.08, edge, strip + 0.08, y0 if not device.flip else y1)
+buses = pair_buses(drawing, rows, "D2", LEFT_TAIL, RIGHT_TAIL, ARRAY_X, RIGHT_X, LEFT_D2, ARRAY_X1)
 
 # gates: the top row reaches PLUS short and MINUS long, the bottom row the reverse
-for name, offset in (("high", -3.0), ("low", 3.0)):
-    for kind, device in rows[name]:
-        if kind == "d":
-            continue
-        x = (device.x + device.x1) / 2 + offset - 0.2
-        bus_y = PLUS_Y if kind == "A" else MINUS_Y
-        x0, y0, x1, y1 = device.bar()
-        drawing.box("Metal1", x, min(y0, bus_y), x + 0.4, max(y1, bus_y + 0.6))
-        drawing.stack(x, bus_y, x + 0.4, bus_y + 0.6, 1, 2)
-for name, y in (("PLUS", PLUS_Y), ("MINUS", MINUS_Y)):
-    drawing.box("Metal2", 0, y, ARRAY_X1, y + 0.6)
-    drawing.pin(name, "Metal2", 0, y, 1.0, y + 0.6)
+pair_gates(drawing, rows, (("high", -3.0), ("low", 3.0)), 0.4, PLUS_Y, MINUS_Y, ARRAY_X1)
 
 # pair well and its ties to TAIL
-tail_rails = []
-for y in (WELL_Y + 0.7, ROW_HIGH + 0.8):
-    length = ARRAY_X1 - ARRAY_X
-    drawing.place(drawing.kit_cell("ntap1", w=um(length), l="1u"), ARRAY_X, y)
-    drawing.stack(ARRAY_X + 0.2, y, ARRAY_X1 - 0.2, y + 1.0, 1, 2)
-    drawing.box("Metal2", LEFT_TAIL, y, RIGHT_TAIL + 0.8, y + 1.0)
-    tail_rails.append((y, y + 1.0))
+tail_rails = pair_well_ties(drawing, (WELL_Y + 0.7, ROW_HIGH + 0.8), ARRAY_X, ARRAY_X1, LEFT_TAIL, RIGHT_TAIL)
 drawing.box("NWell", ARRAY_X - 0.7, WELL_Y, ARRAY_X1 + 0.7, WELL_TOP)
 
 # tail and load devices in one VDD well, gate bars up
-xmt = Placed(drawing, tail, 0.4, TAIL_Y)
-xm7 = Placed(drawing, load, xmt.x1 + 1.46, TAIL_Y)
-tail_bus, vdd_bus = xmt.band(0.05, 0.3), xmt.band(0.65, 0.9)
-drawing.box("Metal2", LEFT_TAIL, tail_bus[0], xmt.x1, tail_bus[1])
-drawing.box("Metal2", xm7.x, tail_bus[0], xm7.x1, tail_bus[1])
-drawing.box("Metal2", xmt.x, vdd_bus[0], xm7.x1, vdd_bus[1])
-for device in (xmt, xm7):
-    for strip in range(len(device.strips)):
-        device.tap(strip, vdd_bus if strip % 2 == 0 else tail_bus)
+xmt, xm7, tail_bus, vdd_bus = tail_and_load(drawing, tail, load, TAIL_Y, LEFT_TAIL)
 for x in (LEFT_TAIL, RIGHT_TAIL):
     strap(drawing, x, tail_rails[0][0], tail_bus[1],
           [tail_rails[0], buses["low"]["TAIL"], buses["high"]["TAIL"], tail_rails[1], tail_bus])
