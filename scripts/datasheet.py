@@ -34,7 +34,7 @@ DOC = ROOT / "doc"
 SIGNOFF = ROOT / "build" / "signoff"
 EXTRACTED = ROOT / "build" / "extracted"
 DATASHEET = DOC / "datasheet.rst"
-DRAWN = ["modin", "ota1"]
+DRAWN = EXTRACTED / "drawn.spice"
 CHOP = bench.CHOP
 
 PLOTS = ["frequency", "code", "noise", "offset", "source", "supply", "record"]
@@ -210,13 +210,16 @@ def blocks_extracted(spec_folder, bench_name):
         raise results_table.TableError(f"{spec_folder}: no netlist of bench {bench_name}")
     found = set()
     for path in paths:
-        found |= set(re.findall(r"^\* (\S+), extracted by the project", path.read_text(), re.MULTILINE))
+        found |= set(re.findall(r"^\* (\S+), extracted by (?:the project|Magic)$", path.read_text(),
+                                re.MULTILINE))
     return sorted(found)
 
 
 def view_text(blocks):
     if not blocks:
         return "schematic"
+    if len(blocks) > 2:
+        return f"{len(blocks)} drawn cells extracted"
     return f"{' and '.join(blocks)} extracted"
 
 
@@ -367,18 +370,19 @@ def replace_block(content, start, end, text, where="the document"):
 # ---- simulations, run in two worker processes
 
 def netlist_file(view):
-    """Netlist of the drawn blocks for spice.netlist(), or None for schematics only."""
+    """Netlist of the drawn cells for spice.netlist(), or None for schematics only."""
     if view == "schematic":
         return None
-    parts = [EXTRACTED / f"{block}.merged.spice" for block in DRAWN]
-    missing = [str(path) for path in parts if not path.is_file()]
-    if missing:
-        raise DatasheetError(f"no extracted netlist {', '.join(missing)} (make extract), "
-                             "or --view schematic")
-    BUILD.mkdir(parents=True, exist_ok=True)
-    path = BUILD / "cells.spice"
-    path.write_text("".join(part.read_text() + "\n" for part in parts))
-    return path
+    if not DRAWN.is_file():
+        raise DatasheetError(f"no extracted netlist {DRAWN} (make extract), or --view schematic")
+    return DRAWN
+
+
+def drawn_cells(netlist):
+    """Cells that a netlist of drawn cells defines."""
+    if not netlist:
+        return []
+    return sorted(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.IGNORECASE | re.MULTILINE))
 
 
 def read_output(folder, name="out.dat"):
@@ -840,7 +844,7 @@ def main():
     parser.add_argument("--only", action="append", choices=PLOTS + ["table"],
                         help="make this plot (or the table) alone; may be given more than once")
     parser.add_argument("--view", choices=("extracted", "schematic"), default="extracted",
-                        help="simulate modin and ota1 from their extracted netlists (default) or "
+                        help="simulate the drawn cells from their extracted netlists (default) or "
                              "every block from its schematic")
     parser.add_argument("--run", default="",
                         help="words naming the signoff run of the table, as ' in the run of ...'")
@@ -868,7 +872,7 @@ def main():
                 plots.remove("record")
         with_model = not reason and bool({"frequency", "record"} & set(plots))
         netlist = netlist_file(args.view)
-        view = view_text(DRAWN if netlist else [])
+        view = view_text(drawn_cells(netlist))
         if "offset" in plots:
             figures.update(plot_offset(*offset_samples(args.view)))
         results = run_jobs(jobs_for(plots, with_model), netlist, args.top)

@@ -500,3 +500,17 @@ def test_a_worker_selects_its_top_level(monkeypatch):
         assert os.environ["SIGNOFF_DIR"] == str(datasheet.BUILD / "talmox_mfb" / "tt")
     finally:
         bench.select("talmox")
+
+
+def test_view_names_two_cells_and_counts_more():
+    assert datasheet.view_text([]) == "schematic"
+    assert datasheet.view_text(["modin", "ota1"]) == "modin and ota1 extracted"
+    assert datasheet.view_text(["bias", "demod", "lpf", "modin"]) == "4 drawn cells extracted"
+
+
+def test_cells_extracted_by_signoff_and_by_the_project_both_count(tmp_path):
+    run = tmp_path / "chain" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("* The cells of bench chain\n* modin, extracted by the project\n"
+                                     "* lpf, extracted by Magic\n* ota2\n")
+    assert datasheet.blocks_extracted(tmp_path, "chain") == ["lpf", "modin"]
