@@ -1,5 +1,10 @@
 * Loop probes and their runs, shared by the loops decks of both variants
 
+* Magic's netlists hold each rppd body as a net of its own, tied to ground only through
+* 1e15 ohm. A 1 Tohm shunt on every node, as in the transients, keeps the operating point
+* from going singular on those nets.
+.options rshunt=1e12
+
 * Start modin's latch in phase 1. Without it the operating point at -40 C fails gmin and
 * source stepping, falls back to a transient one and leaves the latch and the loops off
 * their bias.
