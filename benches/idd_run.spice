@@ -6,7 +6,9 @@
 + v(xdut.xcore.xmodin.latch2)={vdd} v(xdut.xcore.xmodin.late2)={vdd}
 
 * The reference current is fed from the VDD node, so i(VDD) includes it.
-.options method=gear reltol=1e-4
+* A mean over whole periods needs no more than the gain runs' settings: against reltol 1e-4
+* at the default charge tolerance it read 66.152 against 66.13 uA at tt, in a tenth of the time.
+.options method=gear reltol=1e-3 rshunt=1e12 chgtol=1e-12
 .control
 set num_threads=1
 save i(vdd)

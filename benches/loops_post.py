@@ -35,8 +35,7 @@ def check_operating_point(folder):
     for name in ("run.log", "loops.log", "loops_mfb.log"):
         path = folder / name
         if path.is_file():
-            if "transient op started" in path.read_text().lower():
-                raise spice.SimulationError(f"{path}: the operating point fell back to a transient one")
+            spice.check_operating_point(path, path)
             return
     raise spice.SimulationError(f"no ngspice log in {folder}")
 

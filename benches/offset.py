@@ -2,8 +2,8 @@
 """offset bench: residual input-referred offset of one mismatch sample, untrimmed.
 
 The part is not trimmed for this row, so the code is fixed at the one the typical part
-trims to. Zero input first, then a 1 mV step in the same run, so the offset is divided
-by this sample's own gain at this code.
+trims to. The output with zero input is divided by this sample's own gain at this code,
+from a second run with 1 mV applied.
 """
 
 import pathlib

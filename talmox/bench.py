@@ -54,12 +54,16 @@ def latch_start(modin, hold):
             f"v({modin}.latch2)={second} v({modin}.late2)={second}")
 
 
-def transient(stop, nodes, datafile, step=10e-9, maxstep=50e-9, reltol=1e-3):
-    """Transient that writes the named nodes, at reltol 1e-3 unless asked for 1e-4. A 1 Tohm
-    shunt on every node (under 4 pA) helps the solver through the clock edges; spice.run tries
-    other settings when a run still stops."""
+def transient(stop, nodes, datafile, step=10e-9, maxstep=50e-9, reltol=1e-3, precise=False):
+    """Transient that writes the named nodes, at reltol 1e-3 unless asked for 1e-4, and with the
+    default charge tolerance where precise. A 1 Tohm shunt on every node (under 4 pA) helps
+    the solver through the clock edges; spice.run tries other settings when a run still
+    stops."""
     saves = " ".join(f"v({node})" for node in nodes)
-    options = {1e-3: spice.TRANSIENT_OPTIONS[0], 1e-4: spice.TRANSIENT_OPTIONS[1]}[reltol]
+    if reltol == 1e-3:
+        options = spice.TRANSIENT_OPTIONS[1 if precise else 0]
+    else:
+        options = {1e-4: spice.TRANSIENT_OPTIONS[2]}[reltol]
     return f"""\
 {options}
 .control

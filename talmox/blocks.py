@@ -95,12 +95,7 @@ NODESETS_A_LINE = 8
 
 
 def check_operating_point(run):
-    """A failed source stepping falls back on a transient operating point, which can leave a
-    stage dead or the latch half-way, and ngspice carries on."""
-    log = (pathlib.Path(run) / "run.log").read_text()
-    if "source stepping failed" in log.lower():
-        raise spice.SimulationError(f"{run}: no operating point (source stepping failed)")
-    return log
+    return spice.check_operating_point(pathlib.Path(run) / "run.log", run)
 
 
 def node_voltages(text):

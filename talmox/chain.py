@@ -12,6 +12,11 @@ from talmox import bench, measure, spice, trim
 
 SETTLE = 200e-6
 
+# Held runs stand on their operating point alone. Magic's netlists hold each rppd body as a
+# net tied to ground only through 1e15 ohm, and without a shunt on every node the stepping
+# lost the operating point at -40 C.
+HELD_OPTIONS = ".options rshunt=1e12"
+
 
 def corner():
     name = os.environ.get("SIGNOFF_CORNER")
@@ -55,31 +60,29 @@ def transient_gains(code, vdc, vac1=0.0, vac2=0.0, window=1e-3, vdd=None, name="
     return result
 
 
-# Zero-then-step runs of the offset and supply rows. Against 200 us, reltol 1e-4 and 20
-# periods a window, 100 us, reltol 1e-3 and 10 periods read the nominal part's output within
-# 0.3 uV input-referred and its gain within 0.04% (the offset note and the note on the charge
-# tolerance), at a small part of the run time. Both rows judge figures in tens of microvolts.
+# Offset and supply runs. Against 200 us, reltol 1e-4 and 20 periods a window, 100 us,
+# reltol 1e-3 and 10 periods read the nominal part's output within 0.1 uV input-referred (the
+# offset note). The output must keep the default charge tolerance, which sets the step on the
+# small charges that a few microvolts move; with 1 pC the offsets of two mismatch samples
+# came out 0.2 and 0.4 uV off and their spread 15 times too small (note on the charge
+# tolerance). The gain needs 0.1% only, so it comes from a second, faster run.
 STEP_SETTLE = 100e-6
-STEP_RELTOL = 1e-3
 STEP_PERIODS = 10
 
 
-def stepped_output(code, vdd=None, vdc=1e-3, name="step", settle=STEP_SETTLE, reltol=STEP_RELTOL,
-                   periods=STEP_PERIODS):
-    """Output with zero input, then the gain from a step of vdc, in one transient."""
-    first = settle
-    step = first + periods / bench.CHOP + 5e-6
-    second = step + settle
-    stop = second + periods / bench.CHOP
-    workdir = folder(name)
-    deck = bench.deck(f"chain step {name}", corner(), code=code, vdc=vdc, tstep=step, vdd=vdd,
-                      workdir=workdir, body=bench.transient(stop, ["outp", "outn"], "out.dat", reltol=reltol))
-    run = spice.run(deck, workdir)
-    times, outp, outn = (np.array(column) for column in zip(*spice.read_wrdata(run / "out.dat", 3)))
-    output = outp - outn
-    zero = measure.average(times, output, first, 1 / bench.CHOP, periods)
-    stepped = measure.average(times, output, second, 1 / bench.CHOP, periods)
-    return zero, (stepped - zero) / vdc
+def stepped_output(code, vdd=None, vdc=1e-3, name="step", settle=STEP_SETTLE, periods=STEP_PERIODS):
+    """Output with zero input, and the gain with a DC input of vdc, from two transients."""
+    outputs = []
+    for label, value, precise in (("zero", 0.0, True), ("gain", vdc, False)):
+        workdir = folder(f"{name}_{label}")
+        deck = bench.deck(f"chain {label} {name}", corner(), code=code, vdc=value, vdd=vdd, workdir=workdir,
+                          body=bench.transient(settle + periods / bench.CHOP, ["outp", "outn"], "out.dat",
+                                               precise=precise))
+        run = spice.run(deck, workdir)
+        times, outp, outn = (np.array(column) for column in zip(*spice.read_wrdata(run / "out.dat", 3)))
+        outputs.append(measure.average(times, outp - outn, settle, 1 / bench.CHOP, periods))
+    zero, loaded = outputs
+    return zero, (loaded - zero) / vdc
 
 
 def held_response(code, nodes, start=50e3, stop=1e6, points=400, name="ac", leg=bench.LEG):
@@ -87,6 +90,7 @@ def held_response(code, nodes, start=50e3, stop=1e6, points=400, name="ac", leg=
     workdir = folder(name)
     probes = " ".join(f"v({a},{b})" if b else f"v({a})" for a, b in nodes)
     body = f"""\
+{HELD_OPTIONS}
 .control
 set num_threads=1
 ac dec {points} {start} {stop}
@@ -95,6 +99,7 @@ wrdata response.dat {probes}
     deck = bench.deck(f"chain held ac {name}", corner(), code=code, hold=1, leg=leg, workdir=workdir,
                       body=body)
     run = spice.run(deck, workdir)
+    spice.check_operating_point(run / "run.log", run)
     rows = spice.read_wrdata(run / "response.dat", len(nodes) + 1, complex_values=True)
     frequencies = np.array([row[0].real if isinstance(row[0], complex) else row[0] for row in rows])
     return frequencies, [np.array([row[i + 1] for row in rows]) for i in range(len(nodes))]
@@ -110,6 +115,7 @@ def held_noise(code, output, start=100.0, stop=4e6, points=100, name="noise"):
     generator's share at the chop frequency, input-referred by the held transfer there."""
     workdir = folder(name)
     body = f"""\
+{HELD_OPTIONS}
 .control
 set num_threads=1
 noise v({output}) vac dec {points} {start} {stop}
@@ -121,6 +127,7 @@ print all
 .endc"""
     deck = bench.deck(f"chain held noise {name}", corner(), code=code, hold=1, workdir=workdir, body=body)
     run = spice.run(deck, workdir)
+    spice.check_operating_point(run / "run.log", run)
     rows = spice.read_wrdata(run / "spectrum.dat", 2)
     frequencies = np.array([row[0] for row in rows])
     density = np.array([row[1] for row in rows])

@@ -131,6 +131,20 @@ def definition(name):
     raise SimulationError(f"no subcircuit {name} in {', '.join(str(path) for path in sources)}")
 
 
+def check_operating_point(log, where):
+    """Fail when gmin and source stepping found no operating point and ngspice fell back on a
+    transient one, which can leave a stage dead or modin's latch half-way while ngspice
+    carries on. Returns the log's text."""
+    if not pathlib.Path(log).is_file():
+        raise SimulationError(f"{where}: no ngspice log {log}")
+    text = pathlib.Path(log).read_text()
+    lowered = text.lower()
+    if "source stepping failed" in lowered or "transient op started" in lowered:
+        raise SimulationError(f"{where}: no operating point by gmin or source stepping, and ngspice "
+                              f"fell back on a transient one")
+    return text
+
+
 def spiceinit_dir(workdir):
     given = os.environ.get("SPICE_USERINIT_DIR")
     if given:
@@ -149,10 +163,11 @@ def spiceinit_dir(workdir):
 # run and for any one setting, so the bench moves on to the next setting and reports it.
 # The first takes a charge tolerance of 1 pC. With the default 10 fC the step control chased
 # the femtofarad parasitics of the extracted cells and a trim evaluation took three times as
-# long, for gains that agree within 0.06% and an offset within 0.3 uV (note on the charge
-# tolerance).
+# long, for gains that agree within 0.06%. The second keeps the default for the supply row's
+# runs, which the larger tolerance put up to 4 uV off at 125 C (note on the charge tolerance).
 TRANSIENT_OPTIONS = (
     ".options method=gear reltol=1e-3 rshunt=1e12 chgtol=1e-12",
+    ".options method=gear reltol=1e-3 rshunt=1e12",
     ".options method=gear reltol=1e-4 rshunt=1e12",
     ".options method=trap reltol=1e-4 rshunt=1e12",
     ".options method=gear reltol=1e-4",

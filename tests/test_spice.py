@@ -69,7 +69,8 @@ def test_stopped_transient_moves_down_the_settings(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "_run_once", once)
     spice.run(f"title\n{spice.TRANSIENT_OPTIONS[0]}\n.end\n", tmp_path)
     used = [next(line for line in deck.splitlines() if line.startswith(".options")) for deck in decks]
-    assert used == list(spice.TRANSIENT_OPTIONS[:3])
+    trap = next(index for index, line in enumerate(spice.TRANSIENT_OPTIONS) if "method=trap" in line)
+    assert used == list(spice.TRANSIENT_OPTIONS[:trap + 1])
 
 
 def test_last_setting_failing_fails(monkeypatch, tmp_path):
@@ -107,3 +108,21 @@ def test_aborted_transient_names_its_cause():
            "tran simulation(s) aborted\nError: incomplete or empty netlist\n")
     with pytest.raises(spice.SimulationError, match="timestep too small"):
         spice.check_log(log)
+
+
+@pytest.mark.parametrize("log", [
+    "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n",
+    "Note: Transient op started\n",
+    "Warning: Source stepping failed\n",
+])
+def test_fallback_to_a_transient_operating_point_fails(tmp_path, log):
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(spice.SimulationError):
+        spice.check_operating_point(tmp_path / "run.log", "held run")
+
+
+def test_operating_point_by_stepping_passes_and_a_missing_log_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert "completed" in spice.check_operating_point(tmp_path / "run.log", "held run")
+    with pytest.raises(spice.SimulationError):
+        spice.check_operating_point(tmp_path / "none.log", "held run")

@@ -55,3 +55,7 @@ The runs without a CPU time were not timed. On the nominal part the 60 us run ha
 good as the 100 us one (-0.009 against -0.063 uV). With mismatch it read 1 uV off, because
 the chopped offsets of ota1 and ota2 are still settling in the output low-pass, so the
 bench keeps 100 us.
+
+With every cell drawn the run became two: the zero-input window at the default charge
+tolerance, and the gain from a second run at a charge tolerance of 1 pC with 1 mV applied
+from the start (note on the charge tolerance).

@@ -19,7 +19,8 @@ Fix
 ---
 
 The first set of transient options takes chgtol = 1e-12, so the step follows the clock
-edges and the 50 ns ceiling. Each figure below is one run at tt, all cells drawn, CPU time of
+edges and the 50 ns ceiling. The trim evaluations and the gain runs of the chain, noise and
+model benches use it. Each figure below is one run at tt, all cells drawn, CPU time of
 one ngspice process:
 
 ================================ ================== ================== ========
@@ -34,7 +35,16 @@ offset run, input-referred       0.371 uV           0.081 uV           44 / 18 s
 offset run, gain                 109.330            109.346
 ================================ ================== ================== ========
 
-The same offset run at reltol 1e-4 with the default chgtol reads 0.281 uV, so both settings
-lie within 0.2 uV of it against the specification's 100 uV. chgtol of 3e-13 stopped on
-'timestep too small' in the offset run, and 1e-13 read -0.070 uV, so neither was taken. The
-retries of ``talmox/spice.py`` still fall back to reltol 1e-4 at the default chgtol.
+The same offset run at reltol 1e-4 with the default chgtol reads 0.281 uV. chgtol of 3e-13
+stopped on 'timestep too small' in the offset run, and 1e-13 read -0.070 uV.
+
+The larger tolerance does not serve the outputs of a few microvolts that the offset and
+supply rows read. In a whole CI run with it, the supply shift at fast_hot came out at 3.2 uV,
+against 0.072 uV with the default chgtol (the 3.6 V run was 4 uV off), and two offset samples
+of talmox_mfb read 0.106 and 0.119 uV against 0.302 and 0.504 uV, a spread 15 times too small.
+So the output window of those runs keeps the default chgtol (the second set of options), and
+only the gain that divides it comes from a run at 1 pC, which needs 0.1% and holds 0.015%. Two
+samples then read 0.3016 and 0.5042 uV, as with the default chgtol throughout. The idd deck
+takes the faster setting too: its mean current over whole periods read 66.152 uA against
+66.13 uA at reltol 1e-4. The retries of ``talmox/spice.py`` still fall back to reltol 1e-4 at
+the default chgtol.
