@@ -10,15 +10,17 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# Parallel jobs of each run (one job a corner or sample), longest runs first. The two
-# whole-chain configurations take the most CPU time and ask for every core, because they run
-# on alone once the others are done. The drawn cells' own configurations are short and run
-# at a lower priority, so that they fill the gaps rather than hold the long runs back.
-JOBS = {"talmox_mfb": 8, "talmox": 8, "crossings_mfb": 6, "crossings": 4, "modin": 3, "lpf": 3,
+# Parallel jobs of each run (one job a corner or sample), longest runs first. The four
+# whole-chain configurations ask for most of the cores. The rest (modin's 30 offset samples,
+# the chains of demod and lpf and the cells' loops) run at a lower priority with enough jobs
+# to take every core, so that they fill the cores that the long runs leave idle towards their
+# ends rather than finish first and leave the long runs alone. The lowest priority would
+# starve them for so long that a run could pass its time-out.
+JOBS = {"talmox_mfb": 8, "talmox": 8, "crossings_mfb": 6, "crossings": 4, "modin": 8, "lpf": 3,
         "demod": 2, "stage1_mfb_network": 2, "bias": 1, "ota2": 1, "stage2_mfb_network": 1,
         "inverter_network": 1, "ota1": 1}
-LONG = ("talmox_mfb", "talmox", "crossings_mfb", "crossings", "modin")
-LOWER_PRIORITY = 5
+LONG = ("talmox_mfb", "talmox", "crossings_mfb", "crossings")
+LOWER_PRIORITY = 10
 
 
 def configurations():
