@@ -183,3 +183,15 @@ slow_hot_high_rc 14.83  13.97 12.67 11.87 3.71    0.13
 Four shares of about the same size lead, and none of them is boosted with Q. XRO sits inside
 ota1's loop and adds almost nothing at S1. The model folds 29.42 nV/rtHz at fast_hot
 (stage 1 alone, without the later blocks).
+
+As drawn
+--------
+
+The network is drawn as one cell (``stage1_mfb_network``) with the 2 pF on MN, and every
+other cell of the variant is drawn too. In the clean-clone CI run of 2026-12-25, all of
+them extracted, the chain's gain at 1 kHz lies between 39.52 and 40.95 dB over the three
+corners and six crossings, the centre between 201.4 and 217.5 kHz, and the noise at most
+31.89 nV/rtHz (slow_hot_high_rc). ota1's loop keeps at least 57.36 deg (slow_hot_low_rc).
+The drawn network's plate capacitance lowers the typical centre by about 0.4%, and the ss
+corners with low R and C now trim one code lower than before. The rows before and after are
+compared in the note on the rows with the whole core drawn.
