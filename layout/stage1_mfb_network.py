@@ -138,26 +138,24 @@ def spine_nets(side):
 CAP_ROW = [("XC2", C2, "FB", X_PLATE["C2"]), ("XC1A", C1, "M", X_PLATE["C1"]), ("XC1B", C1, "M", X_PLATE["C1"])]
 spine = {"C": ["FB", "VSS", "M"], "B": spine_nets("B"), "A": spine_nets("A")}
 tracks = {}          # (spine, net) -> y
-y = 2.2
-for net in spine["C"]:
-    tracks[("C", net)] = y + TRACK_WIDTH / 2
-    y += TRACK_PITCH
-cap_y = snap(y - TRACK_PITCH + TRACK_WIDTH / 2 + 0.9 - PAD_LOW)
+
+
+def track_band(side, y):
+    """One track a net of the side's spine from y up; returns the base of the row above."""
+    for net in spine[side]:
+        tracks[(side, net)] = y + TRACK_WIDTH / 2
+        y += TRACK_PITCH
+    return snap(y - TRACK_PITCH + TRACK_WIDTH / 2 + 0.9 - PAD_LOW)
+
+
+cap_y = track_band("C", 2.2)
 cap_top = cap_y + max(C1, C2)
 trunk_y = {"C": cap_top + REACH}
 b2_top = trunk_y["C"] + TRUNK + REACH + UNIT["B"]
-y = b2_top - PAD_LOW + 0.9
-for net in spine["B"]:
-    tracks[("B", net)] = y + TRACK_WIDTH / 2
-    y += TRACK_PITCH
-b1_y = snap(y - TRACK_PITCH + TRACK_WIDTH / 2 + 0.9 - PAD_LOW)
+b1_y = track_band("B", b2_top - PAD_LOW + 0.9)
 trunk_y["B"] = b1_y + UNIT["B"] + REACH
 a2_top = trunk_y["B"] + TRUNK + REACH + UNIT["A"]
-y = a2_top - PAD_LOW + 0.9
-for net in spine["A"]:
-    tracks[("A", net)] = y + TRACK_WIDTH / 2
-    y += TRACK_PITCH
-a1_y = snap(y - TRACK_PITCH + TRACK_WIDTH / 2 + 0.9 - PAD_LOW)
+a1_y = track_band("A", a2_top - PAD_LOW + 0.9)
 trunk_y["A"] = a1_y + UNIT["A"] + REACH
 row_base = {"A1": a1_y, "A2": a2_top, "B1": b1_y, "B2": b2_top}
 

@@ -62,8 +62,10 @@ def transient(stop, nodes, datafile, step=10e-9, maxstep=50e-9, reltol=1e-3, pre
     saves = " ".join(f"v({node})" for node in nodes)
     if reltol == 1e-3:
         options = spice.TRANSIENT_OPTIONS[1 if precise else 0]
+    elif reltol == 1e-4:
+        options = spice.TRANSIENT_OPTIONS[2]
     else:
-        options = {1e-4: spice.TRANSIENT_OPTIONS[2]}[reltol]
+        raise ValueError(f"no transient settings for reltol {reltol}")
     return f"""\
 {options}
 .control

@@ -20,8 +20,8 @@ Fix
 
 The first set of transient options takes chgtol = 1e-12, so the step follows the clock
 edges and the 50 ns ceiling. The trim evaluations and the gain runs of the chain, noise and
-model benches use it. Each figure below is one run at tt, all cells drawn, CPU time of
-one ngspice process:
+model benches use it. Each figure below is one run of 2026-12-25 outside the benches, at tt
+with every cell drawn and extracted, with the CPU time of its ngspice process:
 
 ================================ ================== ================== ========
 Run                              chgtol 1e-14       chgtol 1e-12       CPU
