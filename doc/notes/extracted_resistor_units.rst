@@ -4,7 +4,8 @@ Transients slower with the resistors drawn in units
 The first cut of the seven cells drew each long rppd resistor as many short straight units in
 series: the bias divider as 80 units of 48 um, stage 2's RF and RG as 55 units of 27.5 um,
 the inverter's arms as 20 units, R3 as 16. Simulated from their extraction, one trim
-evaluation of the variant (tt, code 7, 1 mV, 128 us, CPU time of ngspice on one core) took
+evaluation of the variant (runs of 2026-12-25 outside the benches, tt, code 7, 1 mV, 128 us,
+CPU time of ngspice on one core) took
 24.4 s, against 13.4 s with only modin and ota1 drawn. Every transient of the whole chain
 would have slowed by the same 1.8 times, and CI would have run far past its 30 minutes.
 

@@ -184,8 +184,9 @@ Magic's netlist of its layout as signoff extracts it.
 | stage1_mfb_network | 258.5 x 178.4 um | 46104 um2 | X on every top plate and away from the trim and clock lines, trim bits interleaved symmetrically, M and FB apart behind a VSS track, R3 in 16 units | 16.37 um | 0.81 um (Metal1), 0.08 um (Metal2 to 5) |
 | stage2_mfb_network | 153.3 x 188.7 um | 28925 um2 | RF and RG as 13 and 8 equal units interleaved mirror-symmetric, the 33 pF as four MIMs | no N+ | 1.96 um (Metal2 to 5) |
 
-Areas are signoff's figures, and the margins come from `make rules`, our own measure of
-the two rules beside the kit's DRC (which signoff runs and every cell passes). The kit
+Areas are signoff's figures in the CI run of the Results section, and the margins come from
+`make rules`, our own measure of the two rules beside the kit's DRC (which signoff runs and
+every cell passes). The kit
 allows at most 5625 um2 in one MIM (MIM.g), a rule of its full deck that signoff's does not
 run, so the 33 pF coupling capacitor is drawn as four.
 
