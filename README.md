@@ -365,13 +365,15 @@ OPEN with the Sallen-Key's noise row alone pending.
 
 `.ci/run` installs what the project uses and runs `make test`.
 
-The last clean-clone run of CI, on 2026-12-25, took 25 min 58 s on 8 cores: about a minute
-for the tests, the nine layouts, their extraction and the rules, and 24.8 minutes for the
+The last clean-clone run of CI, on 2026-12-25, took 25 min 29 s on 8 cores: about a minute
+for the tests, the nine layouts, their extraction and the rules, and 24.3 minutes for the
 thirteen configurations side by side. The four whole-chain configurations run at normal
-priority (crossings 13.2, crossings_mfb 14.3, talmox_mfb 22.2 and talmox 24.1 minutes) and
+priority (crossings 12.2, crossings_mfb 13.6, talmox_mfb 21.6 and talmox 23.5 minutes) and
 the nine cells' own at a lower one, with enough jobs to take the cores that the long runs
-leave idle towards their ends (stage1_mfb_network 17.9, bias 19.9, inverter_network 20.4,
-stage2_mfb_network 20.6, ota2 22.5, ota1 23.1, modin 23.2, lpf 23.4 and demod 24.7 minutes).
+leave idle towards their ends (stage1_mfb_network 17.2, bias 19.6, inverter_network 20.0,
+stage2_mfb_network 20.1, ota2 21.5, ota1 22.4, modin 22.5, lpf 22.6 and demod 24.2 minutes).
+Its figures are those of the Results section, which an earlier run of the same day made and
+this one repeated exactly.
 Most of the time goes to the whole-chain benches. At each corner four command benches
 (chain, noise, supply, model) run the tester's trim search of six transients, and the offset
 row runs 30 mismatch samples in talmox, talmox_mfb and modin. Every cell simulated from its
