@@ -5,7 +5,7 @@ The plan was reviewed twice before design work, by readers who had only the spec
 and the plan. They worked concrete cases through it by hand and reported the faults below,
 each with the case that fails. The first table is the first review (D1 to D9), the second
 the later cases (R1 to R4), the third the review of the crossings and the drawn core
-(L1 to L7), the fourth the review of the multiple-feedback variant's plan (V1 to V7) and
+(L1 to L8), the fourth the review of the multiple-feedback variant's plan (V1 to V7) and
 the last the review of that variant as built (B1 to B5). "Covered by" names the sign-off
 row, bench or run that shows the fix; where that run has not been made yet, the row says
 so.
@@ -190,6 +190,11 @@ leave out, and the plan for the drawn core was read again with the changed confi
      - layout/rules.py grows the ties until they cover every part of the N+ area outside
        the n-wells and reports 20 um less that growth.
      - tests/test_rules.py, a strip tied at one end (-10 um) and at both ends (+5 um).
+   * - L8. talmox, trimmed with 5 kohm legs, fails the gain row with 5.5 kohm legs at
+       slow_cold_low_rc and the centre row at slow_hot_high_rc.
+     - serious
+     - talmox is specified at 10 kohm alone.
+     - ``make source-range TOP=talmox`` at those two corners.
 
 Multiple-feedback variant
 -------------------------

@@ -217,8 +217,25 @@ Each leg       f0, kHz Q    G1    ota1 loop phase margin
 Stage 1 is stable with a 0 ohm source, but its Q does not stay near 3 there, and the gain
 of the chain would fall by about 5 dB. Above about 12 kohm of bridge resistance Q rises
 fast. With 10 kohm legs the loop gain of ota1 dips through unity near 170 kHz, and the
-bench reads 43 deg there, so the filter is close to oscillation. The datasheet therefore
-specifies the bridge's Thevenin resistance as 10 kohm within 10%.
+bench reads 43 deg there, so the filter is close to oscillation.
+
+Because Q follows the legs while the trim is set once with 5 kohm legs, a bridge 10% off
+its 10 kohm moves both the gain and the centre after trim. ``make source-range TOP=talmox
+SOURCE_CORNERS="slow_cold_low_rc slow_hot_high_rc"`` of 2026-12-25 (every drawn cell that
+talmox uses extracted, the rest schematic) gives:
+
+================ ==== ========= ================ =========== ====
+Corner           Code Each leg  Gain at 1 kHz    Centre, kHz Q
+================ ==== ========= ================ =========== ====
+slow_cold_low_rc 14   4.5 kohm  40.18 dB         217.8       2.59
+slow_cold_low_rc 14   5.5 kohm  42.49 dB         206.8       3.48
+slow_hot_high_rc 3    4.5 kohm  38.58 dB         202.6       2.23
+slow_hot_high_rc 3    5.5 kohm  38.12 dB         192.9       2.74
+================ ==== ========= ================ =========== ====
+
+With 5.5 kohm legs the gain row fails at slow_cold_low_rc and the centre row at
+slow_hot_high_rc, so the datasheet specifies talmox for a bridge of 10 kohm Thevenin
+resistance alone. The other corners were not run with these legs.
 
 Noise at 125 C
 --------------

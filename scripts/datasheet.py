@@ -13,6 +13,7 @@ import re
 import subprocess
 import sys
 import textwrap
+import tomllib
 
 import numpy as np
 
@@ -378,11 +379,18 @@ def netlist_file(view):
     return DRAWN
 
 
-def drawn_cells(netlist):
-    """Cells that a netlist of drawn cells defines."""
+def drawn_cells(netlist, top):
+    """Cells that a netlist of drawn cells defines and the top level uses, as its configuration
+    lists them."""
     if not netlist:
         return []
-    return sorted(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.IGNORECASE | re.MULTILINE))
+    configuration = ROOT / "signoff" / f"{CONFIGURATIONS[top][0]}.toml"
+    try:
+        leaves = set(tomllib.loads(configuration.read_text())["library"]["cells"])
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{configuration}: no [library] cells ({error})") from error
+    defined = re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.IGNORECASE | re.MULTILINE)
+    return sorted(set(defined) & leaves)
 
 
 def read_output(folder, name="out.dat"):
@@ -763,7 +771,10 @@ def plot_source(results, view):
     resistance = [2 * leg / 1e3 for leg, _ in points]
     axes.plot(resistance, [20 * math.log10(gain) for _, gain in points], "o-", color="C0",
               label="transistors, DC gain")
-    axes.axvspan(9, 11, color="C2", alpha=0.12, label="specified, 10 kohm within 10%")
+    if bench.top == "talmox_mfb":
+        axes.axvspan(9, 11, color="C2", alpha=0.12, label="specified, 10 kohm within 10%")
+    else:
+        axes.axvline(10, color="C2", label="specified, 10 kohm")
     axes.axhspan(38, 42, color="C2", alpha=0.05)
     axes.set_xlim(-0.5, 20.5)
     axes.set_xlabel("Bridge Thevenin resistance (both legs), kohm")
@@ -872,7 +883,7 @@ def main():
                 plots.remove("record")
         with_model = not reason and bool({"frequency", "record"} & set(plots))
         netlist = netlist_file(args.view)
-        view = view_text(drawn_cells(netlist))
+        view = view_text(drawn_cells(netlist, args.top))
         if "offset" in plots:
             figures.update(plot_offset(*offset_samples(args.view)))
         results = run_jobs(jobs_for(plots, with_model), netlist, args.top)

@@ -508,6 +508,17 @@ def test_view_names_two_cells_and_counts_more():
     assert datasheet.view_text(["bias", "demod", "lpf", "modin"]) == "4 drawn cells extracted"
 
 
+def test_drawn_cells_count_only_those_of_the_top_level(tmp_path):
+    netlist = tmp_path / "drawn.spice"
+    netlist.write_text(".subckt stage1_mfb_network A B\n.ends\n.subckt modin A B\n.ends\n"
+                       ".SUBCKT ota1 A B\n.ends\n")
+    assert datasheet.drawn_cells(netlist, "talmox") == ["modin", "ota1"]
+    assert datasheet.drawn_cells(netlist, "talmox_mfb") == ["modin", "ota1", "stage1_mfb_network"]
+    assert datasheet.drawn_cells(None, "talmox") == []
+    with pytest.raises(KeyError):
+        datasheet.drawn_cells(netlist, "no_such_top")
+
+
 def test_cells_extracted_by_signoff_and_by_the_project_both_count(tmp_path):
     run = tmp_path / "chain" / "tt"
     run.mkdir(parents=True)

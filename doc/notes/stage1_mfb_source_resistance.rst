@@ -5,7 +5,7 @@ The first multiple-feedback stage 1 had 4 kohm of R1 on chip, so the bridge leg 
 made up 57% of the whole input resistance R1t. Trimmed with the tester's 5 kohm legs and run
 with 5.5 kohm legs, the chain gave 37.86 dB at 1 kHz at slow_hot_low_rc and 38.76 dB at
 fast_hot, against 39.05 and 39.86 dB with 5 kohm (``make source-range TOP=talmox_mfb``,
-modin and ota1 extracted). The macro is specified for a bridge of 10 kohm within 10%.
+modin and ota1 extracted). talmox_mfb is specified for a bridge of 10 kohm within 10%.
 
 Cause
 -----

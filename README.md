@@ -232,7 +232,7 @@ that slip now.
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 2.7 to 3.6 V |
-| INP, INN | input | bridge outputs, common mode VDD/2, 10 kohm Thevenin resistance within 10% |
+| INP, INN | input | bridge outputs, common mode VDD/2, 10 kohm Thevenin resistance (talmox_mfb: within 10%) |
 | CLK | input | 210 kHz chop clock, VDD levels |
 | IREF | input | 1 uA reference current, fed into the pin from VDD |
 | TRIM3..TRIM0 | input | band-pass trim code, static VDD-level CMOS, high adds capacitance |
@@ -243,25 +243,28 @@ The subcircuits are `talmox VDD VSS INP INN CLK IREF TRIM3 TRIM2 TRIM1 TRIM0 OUT
 
 ## Source resistance
 
-The bridge legs are part of stage 1's filter, so the macro is specified for a bridge of
-10 kohm Thevenin resistance (5 kohm a leg) within 10%. Stage 1 stays stable from 0 ohm
-up, but its Q follows the legs: about 0.8 with a 0 ohm source, 2.6 with 5 kohm legs and
-5.3 with 7.5 kohm legs, and with 10 kohm legs it is close to oscillation
-(`benches/blocks/stage1_ac.sp` and `benches/loops.sp` at tt, schematic). The runs behind
-these figures are in the stage-1 design note (`doc/stage1_design.rst`, section "Source
-resistance").
+The bridge legs are part of stage 1's filter. talmox is specified for a 10 kohm bridge
+(5 kohm a leg). With an 11 kohm bridge its gain fails the gain row at slow_cold_low_rc and
+its band-pass centre fails the centre row at slow_hot_high_rc, although at tt the gain
+stays within 39.31 to 41.04 dB from 9 to 11 kohm (the datasheet's source plot).
+Stage 1 stays stable from 0 ohm up, but its Q follows the legs: about 0.8 with a 0 ohm
+source, 2.6 with 5 kohm legs and 5.3 with 7.5 kohm legs, and with 10 kohm legs it is close
+to oscillation (`benches/blocks/stage1_ac.sp` and `benches/loops.sp` at tt, schematic).
+The runs behind these figures are in the stage-1 design note (`doc/stage1_design.rst`,
+section "Source resistance").
 
 In `talmox_mfb` the filter has no positive feedback, so it stays stable at any source, and
 the legs set its gain rather than its stability. R1t, the on-chip 6 kohm with the leg and
 switch, sets G1 as R3/R1t and the centre as 1/sqrt(R1t R3), and the trim does not follow
-the bridge. Legs of 4.5 and 5.5 kohm move the trimmed gain by +0.5 to +1.0 dB and -0.7
-to -1.1 dB at the five corners of those runs (`make source-range TOP=talmox_mfb`, modin
-and ota1 extracted, the rest schematic), and the gain row holds over that range. With
-a 0 ohm source Q rises to about 4.4 and ota1's loop keeps 86 deg (`make loops-zero-source
-TOP=talmox_mfb`, tt, schematic). Every loop keeps 50 deg at every corner and crossing with
-legs from 0 to 10 kohm, twice the specified source (`make loops-legs`, every cell drawn and
-extracted). The runs are in the variant's stage-1 design note
-(`doc/stage1_mfb_design.rst`, section "Source resistance").
+the bridge. Legs of 4.5 and 5.5 kohm move the trimmed gain by +0.5 to +1.0 dB and -0.7 to
+-1.1 dB at the five corners of those runs (`make source-range TOP=talmox_mfb`, modin and
+ota1 extracted, the rest schematic), and the gain row holds over that range, so talmox_mfb
+is specified for a bridge of 10 kohm within 10%. With a 0 ohm source Q rises to about 4.4
+and ota1's loop keeps 86 deg (`make loops-zero-source TOP=talmox_mfb`, tt, schematic).
+Every loop keeps 50 deg at every corner and crossing with legs from 0 to 10 kohm, twice
+the specified source (`make loops-legs`, every cell drawn and extracted). The runs are in
+the variant's stage-1 design note (`doc/stage1_mfb_design.rst`, section "Source
+resistance").
 
 ## Trim and tester procedure
 
