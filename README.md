@@ -246,7 +246,8 @@ The subcircuits are `talmox VDD VSS INP INN CLK IREF TRIM3 TRIM2 TRIM1 TRIM0 OUT
 The bridge legs are part of stage 1's filter. talmox is specified for a 10 kohm bridge
 (5 kohm a leg). With an 11 kohm bridge its gain fails the gain row at slow_cold_low_rc and
 its band-pass centre fails the centre row at slow_hot_high_rc, although at tt the gain
-stays within 39.31 to 41.04 dB from 9 to 11 kohm (the datasheet's source plot).
+stays within 39.31 to 41.04 dB from 9 to 11 kohm (the datasheet's source plot, a run of
+`scripts/datasheet.py --only source` with the seven drawn cells that talmox uses extracted).
 Stage 1 stays stable from 0 ohm up, but its Q follows the legs: about 0.8 with a 0 ohm
 source, 2.6 with 5 kohm legs and 5.3 with 7.5 kohm legs, and with 10 kohm legs it is close
 to oscillation (`benches/blocks/stage1_ac.sp` and `benches/loops.sp` at tt, schematic).
